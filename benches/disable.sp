@@ -1,0 +1,31 @@
+* Boot oscillator, en falling at four phases of a period
+.include ../spice/boot_osc.spice
+.include stimulus.spice
+
+Vvdd vdd 0 {vdd}
+
+* Enable, five cycles, then en low for 40 ns, four times.
+* In the typical osc run the sixth rising edge comes 105.84 ns after en starts to rise and the period is 19.17 ns,
+* so the drops come at 0, 1/4, 1/2 and 3/4 of a period after that edge. The times stay fixed at every corner.
+Ven en_source 0 pwl(0 0 5n 0 5.1n {vdd}
++ 110.84n {vdd} 110.94n 0 150.84n 0 150.94n {vdd}
++ 261.47n {vdd} 261.57n 0 301.47n 0 301.57n {vdd}
++ 416.90n {vdd} 417.00n 0 456.90n 0 457.00n {vdd}
++ 577.12n {vdd} 577.22n 0 617.12n 0 617.22n {vdd})
+
+xdut iref vref en trim3 trim2 trim1 trim0 clk vdd 0 boot_osc
+
+* Start the latch in phase B, the state that en low holds
+.ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
+
+.save v(clk) v(en)
+.tran 10p 680n 0 10p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata disable.txt v(clk) v(en)
+.endc
+
+.end

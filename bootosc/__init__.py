@@ -1,0 +1,1 @@
+"""Boot oscillator measurements, benches and model"""

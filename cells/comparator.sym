@@ -1,0 +1,32 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 -60 60 {}
+L 4 -60 -60 60 0 {}
+L 4 -60 60 60 0 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 60 0 80 0 {}
+L 4 0 -60 0 -30 {}
+L 4 0 30 0 60 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vin dir=in}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vref dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=vbn dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=arm dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+T {+} -55 -47 0 0 0.2 0.2 {}
+T {-} -55 -27 0 0 0.2 0.2 {}
+T {vbn} -55 13 0 0 0.15 0.15 {}
+T {arm} -55 33 0 0 0.15 0.15 {}
+T {@name} 20 -60 0 0 0.2 0.2 {}
+T {@symname} 20 40 0 0 0.2 0.2 {}

@@ -1,0 +1,173 @@
+Boot oscillator top level
+=========================
+
+The top level ``boot_osc`` is hand-written SPICE that connects the four leaf cells, the reference decoupling and the estimated wire loads. The charging outputs of ``bias_tree`` connect straight to the timing nodes, so ``ichg_a`` is ``node_a`` and ``ichg_b`` is ``node_b``. Both ``timing_cap`` instances share the trim pins. Both comparators share ``vref`` and ``vbn``. The ``.include`` lines name the leaf netlists in ``build/netlist``, and signoff replaces them with its own copies of the listed cells.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``iref``
+     - input
+     - 20 uA reference current into the pin
+   * - ``vref``
+     - input
+     - 0.70 V threshold from a 5 kohm source, decoupled on chip
+   * - ``en``
+     - input
+     - enable, high to run
+   * - ``trim3`` to ``trim0``
+     - input
+     - static trim code, more code gives a lower frequency
+   * - ``clk``
+     - output
+     - clock, high in phase A
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.08 to 1.32 V
+
+Instances
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Connections
+   * - ``xbias``
+     - bias_tree
+     - ``iref``, ``node_a``, ``node_b``, ``vbn``
+   * - ``xcap_a``, ``xcap_b``
+     - timing_cap
+     - ``node_a`` with ``rst_a`` and ``rst_a_b``, ``node_b`` with ``rst_b`` and ``rst_b_b``, both with ``trim3`` to ``trim0``
+   * - ``xcmp_a``, ``xcmp_b``
+     - comparator
+     - ``node_a`` or ``node_b`` against ``vref``, armed by ``arm_a`` or ``arm_b``, out to ``cmp_a`` or ``cmp_b``
+   * - ``xlatch``
+     - phase_latch
+     - ``cmp_a``, ``cmp_b``, ``en`` to the resets, arms and ``clk``
+   * - ``xcref``
+     - cap_cmim, 36.5 um by 36.5 um
+     - ``vref`` to ``vss``, 2.0 pF at the kit's 1.5 fF/um2
+
+Estimated wire loads
+--------------------
+
+Each load is a cap_cpara instance to ``vss``, which follows the kit's parasitic capacitance corner. The loads stand until the top level is drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Load
+     - Reason
+   * - ``node_a``, ``node_b``
+     - 20 fF each
+     - runs between bias_tree, timing_cap and comparator, 15 to 30 fF
+   * - ``vref``
+     - 20 fF
+     - runs to both comparators, small beside the 2 pF
+   * - ``cmp_a``, ``cmp_b``
+     - 5 fF each
+     - the wire that the comparator bench loads its output with
+   * - ``rst_a``, ``rst_b``, ``rst_a_b``, ``rst_b_b``
+     - 10 fF each
+     - latch to the switches in timing_cap
+
+Benches
+-------
+
+The three whole-oscillator decks include ``spice/boot_osc.spice`` and ``benches/stimulus.spice``. The stimulus file holds the bench side of every pin, which is the same in each deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Bench source
+   * - ``vdd``
+     - ``Vvdd`` at ``{vdd}``, whose current is the supply current of the IP
+   * - ``iref``
+     - 20 uA drawn from ``vdd``, with 10 Mohm and 0.2 pF to ground, so the supply current includes it
+   * - ``vref``
+     - 0.70 V through 5 kohm
+   * - ``en``
+     - sg13g2_buf_1 fed with a 100 ps edge from the deck
+   * - ``trim3`` to ``trim0``
+     - sg13g2_buf_1 cells from DC levels, code 8 (``trim3`` high)
+   * - ``clk``
+     - sg13g2_buf_8 whose output has 50 fF
+
+The bench cells (``en``, trim and clock tree buffers) run from their own source ``Vbench`` at the same voltage, so ``i(vvdd)`` holds only the IP and the reference current. Every deck runs ``.tran`` with a 10 ps maximum step and writes its waveforms in a ``.control`` block with ``wr_singlescale`` and ``wr_vecnames``, for the post scripts that compute the figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sequence
+     - Waveform file
+   * - ``osc``
+     - ``en`` rises at 5 ns, 850 ns in all (about 40 cycles). Prints ``quick_freq_mhz`` over cycles 10 to 20 and ``quick_supply_ma`` from 400 to 800 ns as a first look. The latch starts in phase B by ``.ic``, the state that ``en`` low holds.
+     - ``osc.txt`` with ``v(clk)``, ``v(en)``, ``i(vvdd)``
+   * - ``disable``
+     - ``en`` rises at 5 ns, and four times it falls for 40 ns after five cycles, at 0, 1/4, 1/2 and 3/4 of a period after a rising ``clk`` edge. The fall times are taken from the typical ``osc`` run and stay fixed, so the phases move at the other corners. Because each restart after a drop is the same as the first start, the four drops keep their spacing of 4.79 ns after the restart, which spreads them over 0.6 of a period at 40 MHz and 0.9 of a period at 62.5 MHz.
+     - ``disable.txt`` with ``v(clk)``, ``v(en)``
+   * - ``recovery``
+     - ``en`` high from the start, ``node_a`` and ``node_b`` start at 1 V by ``.ic``, with the latch in phase A (``.ic`` on ``q`` and ``qb``), then again in phase B. The second run uses ``alterparam`` and ``reset`` in the same session, 320 ns each.
+     - ``recovery_q1.txt`` and ``recovery_q0.txt`` with ``v(clk)``
+
+You run a deck with, for example::
+
+   signoff sim signoff/boot_osc.toml osc --corner typ_1p20V_27C -j 2 --out build/work/w3/osc_typ
+
+Results
+-------
+
+The decks were run at the typical corner only, on the leaf netlists of that time (timing_cap with ``main_side`` of 22.94 um). Every figure below is on the schematic, with the output folder given by ``--out``. The ``disable`` fall times come from the ``osc_typ2`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Value
+     - Limit
+   * - ``signoff sim signoff/boot_osc.toml osc --corner typ_1p20V_27C -j 2 --out build/work/w3/osc_typ2``
+     - ``freq_mhz``
+     - 52.15 MHz
+     - 47.5 to 52.5 MHz
+   * -
+     - ``duty_pct``
+     - 50.46%
+     - 47 to 53%
+   * -
+     - ``first_edge_ns``
+     - 9.83 ns
+     - at most 50 ns
+   * -
+     - ``cycle10_error_pct``
+     - 0.018%
+     - at most 1%
+   * -
+     - ``supply_ma``
+     - 0.983 mA
+     - at most 1.1 mA
+   * - ``signoff sim signoff/boot_osc.toml disable --corner typ_1p20V_27C -j 2 --out build/work/w3/disable_typ2``
+     - ``min_pulse_ns``
+     - 9.49 ns, no runt pulse
+     - at least 8 ns
+   * - ``signoff sim signoff/boot_osc.toml recovery --corner typ_1p20V_27C -j 2 --out build/work/w3/recovery_typ``
+     - ``start_ns``
+     - 20.9 ns (phase A start), 11.5 ns (phase B start)
+     - at most 100 ns
+
+In ``disable_typ2`` the drops came 0.13, 4.90, 9.69 and 14.47 ns after a rising ``clk`` edge, at phases 0.007, 0.255, 0.505 and 0.755 of the 19.17 ns period. The third drop crossed mid-swing 12 ps after ``clk`` fell. Every high phase ran its full 9.67 ns.
+
+In ``recovery_typ`` both comparators assert at the start, including the disarmed one, whose clamp does not hold its output low while its input is 0.3 V above ``vref``. The latch enters the state with both outputs high, both capacitors are reset, and both comparators release together, so the latch stays near mid-supply for about 2 ns before it resolves. From the phase B start this gives one full-swing ``clk`` pulse of 2.1 ns before the oscillation starts (``clk`` follows ``q``, which is high in that state). From the phase A start ``clk`` stays high until a normal first ramp ends. A hand run of the phase A start with the latch and timing nodes saved showed this sequence (``build/work/w3/diag_rec/d.sp``). The phase B start was read from ``clk`` alone, so its sequence is inferred from the same logic.
+
+The slow and fast corners have not been run for these three decks.

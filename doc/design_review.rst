@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case worked by hand against the plan, with its severity, the fix that the design carries, and the bench or run that covers it. A second set of cases, found later by reading the plan, is at the end.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A PMOS diode on ``iref`` put the pin at VDD minus Vsg. The bench's source resistance then drew 0.65 to 0.8 uA more, which the 5:1 mirror made 3 to 4% of the charging current, so at ff, 1.2 V, 27 C even code 15 ran above 50.5 MHz. The pin also moved with supply by about 0.8% of frequency.
+     - serious
+     - ``iref`` enters an NMOS diode to ``vss``, so the pin no longer follows VDD. The bench source is a cascoded 20 uA with 10 Mohm and 0.2 pF.
+     - ``trim`` at the fast corner and its supply and temperature sweep, both with the bench source
+   * - R2
+     - The comparator delay budget was below the cited paper's own equations. With equation 21 and the paper's 30 to 35% correction the extracted comparator came to 1.2 to 1.26 ns at ss, 1.08 V, 105 C against the 1.2 ns limit.
+     - serious
+     - The delay table is rebuilt from equations 20 and 21 with the correction. The schematic target is 1.0 ns at ss, 1.08 V, 105 C, and a stage may take up to 150 uA.
+     - ``comparator`` at -40, 27 and 105 C at every corner, and the sizing script's table against simulation
+   * - R3
+     - The reset switch was sized cold, but Ron is highest hot. V0 then moved 1.1 to 1.9% of the ramp, release feedthrough was not counted, and the linear drift sum reached 3.9% against 3%.
+     - serious
+     - The reset switch is sized at ss, 1.08 V, 105 C with a half-size dummy for release injection, so that V0 stays within 2 mV. The drift budget is a signed sum at each corner.
+     - ``trim`` supply and temperature sweep, and ``timing_cap``, which prints V0 at both temperature ends
+   * - R4
+     - A successive approximation that keeps a bit while the count is at or above target ends one code off, 1.37% at typical where the neighbour gives 0.29%.
+     - serious
+     - After the last bit the controller measures the neighbouring code and keeps the nearer count, over at least 2000 clk cycles.
+     - not built yet: the calibration controller and its bench are listed in ``signoff/pending``
+   * - R5
+     - An asynchronous disable right after a rising edge cut the high phase to any width.
+     - serious
+     - A falling ``en`` acts only in phase B (``en`` ORed with ``q``), so clk stops low after a full high phase.
+     - ``disable``, which drops ``en`` at four phases and holds the shortest pulse to 8 ns
+   * - R6
+     - The charging mirror lost saturation at ss, 1.08 V, 105 C, where Vdsat grows to 0.18 V.
+     - minor
+     - Mirror and cascode are sized for Vdsat of 0.12 V at that crossing.
+     - ``bias_tree`` at ss, 1.08 V, 105 C
+   * - R7
+     - A comparator bench without the 2 pF decoupling let vref lift about 7 mV and added 0.09 ns to the delay.
+     - minor
+     - Every bench that drives ``vref`` builds the top level's network of 5 kohm and 2 pF of cap_cmim.
+     - ``comparator``, ``offset`` and every whole-oscillator bench
+   * - R8
+     - The top level had no wire loads, although 15 to 30 fF on each timing node moves the code by about one step.
+     - minor
+     - The top level carries estimated wire loads on ``node_a``, ``node_b``, ``vref``, the comparator outputs and the reset nets.
+     - ``osc`` and ``trim``, which simulate the top level
+   * - R9
+     - The jitter estimate missed 5 ps, with 0.25 mV of comparator noise and unfiltered mirror noise.
+     - minor
+     - The comparator noise budget is 0.18 mV rms, and the mirror gate may be low-passed.
+     - ``jitter`` (stretch, an estimate from .noise)
+   * - R10
+     - The model took V0 from benches that never see the reset switch.
+     - minor
+     - V0 comes from the ``timing_cap`` bench.
+     - not built yet: the model is listed in ``signoff/pending``
+   * - R11
+     - The ramp is 9.1 ns at 76 V/us, not 80 V/us, and non-cap_cmim capacitance cannot stay under 5%.
+     - minor
+     - The budgets use 9.1 ns and 76 V/us, and that capacitance is counted in the trim range.
+     - ``trim`` at every corner
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Arming a comparator by switching its PINV load gate onto ``vbn`` takes about 9 fC each time, 0.9 uA or 4.5% of ``iref`` at 100 MHz, and only from enable on. A mirror-gate filter would delay the shift past every bench's window, so the clock would settle about 4% low.
+     - serious
+     - The PINV load device keeps its gate on ``vbn``, and arming switches a series NMOS between it and the output, so arming takes no net charge from ``vbn``. The mirror gate carries no filter.
+     - ``arming``, which toggles ``arm`` at the clock rate and compares the charging current with a static run
+   * - S2
+     - A calibration made at -40 C and held while the chip warms to 105 C lets the delay term alone move the frequency by up to 3.6%.
+     - serious
+     - The calibration controller must keep counting after start-up and move the code by one step when the error passes half a step. Its bench must calibrate cold and then warm the model to 105 C.
+     - not built yet: listed in ``signoff/pending`` with the calibration controller
