@@ -7,7 +7,7 @@ CELLS := bias_tree timing_cap comparator phase_latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/boot_osc.toml
 
-.PHONY: all netlist test check osc signoff clean
+.PHONY: all netlist test check osc size stage-study signoff clean
 
 all: netlist
 
@@ -22,7 +22,13 @@ build/netlist/%.spice: cells/%.sch
 	@xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $< > build/netlist/$*.log 2>&1 || true
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 
-test:
+# Install the Python packages once
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
 # Run the tests, then sign off every configuration
@@ -32,8 +38,16 @@ check: netlist test
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-osc: netlist
+osc: netlist build/.deps
 	signoff sim $(CONFIG) osc --corner typ_1p20V_27C
+
+# Size the comparator from its one-stage bench
+size: netlist
+	$(PYTHON) scripts/size_comparator.py --corner typ_1p20V_27C --out build/work/size_typ
+
+# Sweep the preamplifier stage count and redraw doc/plots/stage_study.png
+stage-study: netlist
+	$(PYTHON) scripts/stage_study.py --corner typ_1p20V_27C --out build/work/stage_study
 
 signoff: netlist
 	signoff run $(CONFIG)

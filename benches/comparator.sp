@@ -1,4 +1,5 @@
 Comparator delay for an 80 V/us ramp
+.include ../build/netlist/bias_tree.spice
 .include ../build/netlist/comparator.spice
 
 * supplies, the comparator on its own
@@ -12,11 +13,13 @@ vrefsrc vrefsrc 0 0.70
 rrefsrc vrefsrc vref 5k
 xcref vref 0 cap_cmim w=36.5u l=36.5u m=1
 
-* cascoded iref source into the iref diode
-iref 0 vbn 20u
-riref vbn 0 10meg
-ciref vbn 0 0.2p
-xdiode vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cascoded iref source into the bias tree, its outputs held at mid-ramp
+iref 0 iref 20u
+riref iref 0 10meg
+ciref iref 0 0.2p
+xbias iref ichg_a ichg_b vbn vdd 0 bias_tree
+vnode_a ichg_a 0 0.35
+vnode_b ichg_b 0 0.35
 
 * arm held high by a kit buffer
 xarm arm vdd vdd 0 sg13g2_buf_1

@@ -4,9 +4,9 @@
 
 Vvdd vdd 0 {vdd}
 
-* Enable, five cycles, then en low for 40 ns, four times.
-* In the typical osc run the sixth rising edge comes 105.84 ns after en starts to rise and the period is 19.17 ns,
-* so the drops come at 0, 1/4, 1/2 and 3/4 of a period after that edge. The times stay fixed at every corner.
+* Enable, about five cycles, then en low for 40 ns, four times.
+* Each drop comes 4.8 ns later after its enable than the one before, about a quarter of the 19 to 22 ns
+* period at code 8, so the four drops fall at four phases spread over a period at every corner.
 Ven en_source 0 pwl(0 0 5n 0 5.1n {vdd}
 + 110.84n {vdd} 110.94n 0 150.84n 0 150.94n {vdd}
 + 261.47n {vdd} 261.57n 0 301.47n 0 301.57n {vdd}

@@ -30,6 +30,8 @@ def bench_body(deck):
         word = line.strip().split(" ", 1)[0].lower()
         if word in (".tran", ".meas", ".measure", ".end", ".op", ".save", ".print") or re.match(r"(?i)\.include\s+\S*boot_osc\.spice", line.strip()):
             continue
+        if word == ".include":
+            line = f'.include "{(ROOT / "benches" / line.split()[1].strip(chr(34) + chr(39))).resolve()}"'
         kept.append(line)
     return "\n".join(kept)
 

@@ -6,7 +6,7 @@ from . import measure, post, spice
 
 TARGET_MHZ = 50.0
 CODES = range(16)
-STOP_NS = 200
+STOP_NS = 170
 DRIFT_POINTS = [(1.08, -40), (1.08, 105), (1.32, -40), (1.32, 105), (1.2, -40), (1.2, 105)]
 
 
@@ -21,6 +21,7 @@ def deck(header, runs, stop_ns):
         f'.include "{post.setting("NETLIST")}"',
         spice.top_level(),
         spice.bench_body("osc.sp"),
+        ".save v(clk)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -14,7 +14,7 @@ C {ipin.sym} -400 0 0 0 {name=p6 lab=trim1}
 C {ipin.sym} -400 40 0 0 {name=p7 lab=trim0}
 C {iopin.sym} -400 120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 160 0 0 {name=p9 lab=vss}
-C {code_shown.sym} -400 -300 0 0 {name=SIZES only_toplevel=false value=".param main_side=22.94u unit_side=3.9u"}
+C {code_shown.sym} -400 -300 0 0 {name=SIZES only_toplevel=false value=".param main_side=24.0u unit_side=3.9u"}
 T {Square plates. main_side sets C0 and unit_side sets the trim unit Cu,
 see the block note for the arithmetic. vdd is not used inside.} -400 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CMAIN model=cap_cmim w=\{main_side\} l=\{main_side\} m=1 spiceprefix=X}

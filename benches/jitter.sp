@@ -1,4 +1,5 @@
-Comparator input noise at the trip point
+Comparator and charging current noise for the jitter estimate
+.include ../build/netlist/bias_tree.spice
 .include ../build/netlist/comparator.spice
 .option sparse
 
@@ -13,11 +14,15 @@ vrefsrc vrefsrc 0 0.70
 rrefsrc vrefsrc vref 5k noisy=0
 xcref vref 0 cap_cmim w=36.5u l=36.5u m=1
 
-* cascoded iref source into the iref diode
-iref 0 vbn 20u
-riref vbn 0 10meg noisy=0
-ciref vbn 0 0.2p
-xdiode vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cascoded iref source into the bias tree, its outputs held at mid-ramp
+* The 1 ohm sense resistor is noiseless, so the noise across it is the charging current's.
+iref 0 iref dc 20u ac 1
+riref iref 0 10meg noisy=0
+ciref iref 0 0.2p
+xbias iref ichg_a ichg_b vbn vdd 0 bias_tree
+vnode_a sense_a 0 0.35
+rsense_a ichg_a sense_a 1 noisy=0
+vnode_b ichg_b 0 0.35
 
 * arm held high by a kit buffer
 xarm arm vdd vdd 0 sg13g2_buf_1
@@ -59,5 +64,16 @@ let chain_gain = onoise_spectrum[0]/inoise_spectrum[0]
 let cmp_noise_mv = sqrt(out_power)/chain_gain*1e3
 let density_nv = inoise_spectrum[0]*1e9
 print chain_gain density_nv cmp_noise_mv
+
+* charging current noise at mid-ramp, 1 kHz to 100 GHz
+op
+let ichg_ua = i(vnode_a)*1e6
+print ichg_ua
+noise v(ichg_a,sense_a) iref dec 20 1e3 1e11
+setplot previous
+let current_density = onoise_spectrum^2
+set wr_singlescale
+set wr_vecnames
+wrdata current_noise.txt current_density
 .endc
 .end

@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Runs named as ``build/work/...`` were hand or ``signoff sim`` runs during design and are not committed, so the command or the bench that now shows the fixed case is named where there is one.
+
+Bias tree
+---------
+
+**Wide single PMOS fingers.** Fingers of 25 to 400 um carrying 100 uA gave a Vsg that rose with width at ss, -40 C. The kit's models depend on finger width, so the mirror now uses 5 um fingers and no device has a finger wider than 10 um.
+
+**Plain NMOS leg.** A plain copy of the 4u/2u iref diode carried 8.7% more current at 0.9 V of drain than at 0.5 V, and the leg's drain follows VDD. The diode became a self-cascode (MIREF under MIREF_C) and the leg a copy of it with its own cascode MLEG_CC on ``vcasn``.
+
+**vcasn stack too low.** With a 16 um bottom diode in the ``vcasn`` stack, the leg cascode left saturation at ss, 105 C and the leg current fell 4.6% over temperature. A 3u/2u bottom diode keeps ``leg_top`` near 0.45 V, and the leg then moves 0.13% over temperature (``bias_tree`` bench).
+
+**vcas pulled by the timing node.** The node swing coupled into ``vcas`` through the cascode gate-drain capacitance, and the ramp to 0.70 V spread 2.65% over supply and temperature. MCAS_DECAP, about 9 pF of PMOS gate from ``vcas`` to ``vdd``, brought the spread of the ramp time to ±0.33% at typical (``bias_tree`` bench, ``ramp_a_ns``).
+
+**Mirror headroom at 105 C.** The saturation budget of 0.12 V for each of mirror and cascode cannot be met at ss, 1.08 V, 105 C, because the model's Vdsat at 100 uA stays near 0.15 V even at W/L 800. The cascode leaves saturation only above about 0.75 V, after the 0.70 V crossing. This budget line stays unmet in the datasheet.
+
+Timing capacitor
+----------------
+
+**Output capacitance of the bias tree.** The cascoded outputs add about 124 fF to each timing node, which the plan's list of capacitance outside cap_cmim did not contain. C0 was reduced for it, and the ``timing_cap`` bench carries a 124 fF stand-in.
+
+**Release kick of the reset switch.** The ramp starts 2.9 to 4.5 mV above the end-of-reset voltage, so V0 reaches 5.3 to 7.2 mV against the 5 mV budget, because the half-size dummy takes back more charge than the switch leaves. A third-size dummy cancelled the kick at typical but moved V0 ten times more over supply. The half-size dummy stays, since drift counts and a fixed offset is trimmed, and the budget line is listed as unmet.
+
+Comparator
+----------
+
+**Tail fingers wider than the diode's.** A tail drawn as one 24 um finger on the gate of the 4u/2u diode carried 153 uA instead of 120 uA. Every tail is now built from 4 um fingers like the diode, and the D/S tail takes 3 units (60 uA) because 2.5 units cannot be drawn that way.
+
+**First-stage load too large.** A 16u/0.4u second pair loaded the first stage with 95 fF and cut its unity frequency to 14 Grad/s. The second pair is now 12u/0.4u and the first stage takes 140 uA, which gives 18.9 Grad/s.
+
+**PINV slower than its budget.** With a full 20 uA PINV load the comparator took 0.96 ns at ss, 1.08 V, 105 C. The load is now about 10 uA, so the PINV PMOS overcomes it sooner. This gives -1.85 mV of systematic offset, which the trim absorbs.
+
+**Equation 20 for the PINV.** The last terms of equation 20 of Analysis and Design of Continuous-Time Comparator treat the PINV as an integrator limited at I_SS3. With the 9 uA load they give 0.90 ns against 0.14 ns simulated, since the PINV PMOS is never current-limited before its output crosses. The sizing script uses the slewing form of equation 15 for it.
+
+**Tails sized against a plain diode.** The comparator benches first made ``vbn`` from a plain 4u/2u diode, while the bias tree gives it from the self-cascoded diode, about 18 mV higher. Every comparator bench now takes ``vbn`` from the ``bias_tree`` cell itself.
+
+Phase latch and top level
+-------------------------
+
+**Clock tree buffer with swapped pins.** The kit cells take their output first (``X A VDD VSS``). A bench buf_8 written input first fought the latch and held ``clk`` at 1.05 V.
+
+**Release delay.** The first latch, with nand2_1 in the cross-coupled pair and nand3_1 copies ahead of the drivers, took 0.362 ns from comparator to reset. nand2_2 gates and an and2_1 for ``en`` give 0.277 ns, still above the 0.1 ns budget, because five stages of kit cells at these loads take more.
+
+**Transient run twice.** ``.meas`` lines beside a ``.control`` block that calls ``run`` made batch ngspice run the 850 ns transient twice. The quick-look measures are ``meas`` commands inside the control block.
+
+Whole oscillator
+----------------
+
+**Operating point at ss, 1.08 V, -40 C.** With the latch's ``.ic``, every step of the operating-point search failed and the ``osc`` run stopped with 'timestep too small'. Without the ``.ic`` the operating point converged, but with ``clk`` at 0.53 V, a latch balanced in the loop through its own comparator. A 1 Gohm shunt on every node (``rshunt=1e9`` in the configuration's options) lets the ``.ic`` solve. It leaks at most 1.3 nA from any node, 0.0013% of the charging current.
+
+**Trim codes centred on the plan's comparator load.** The timing capacitor was centred with 150 fF for the comparator input, but the comparator loads the node with 53 fF, and the top level adds 20 fF of wire. The typical best code came out at 11 instead of 7 or 8 (``trim`` at typ_1p20V_27C), which would leave the fast corner out of range.

@@ -1,0 +1,70 @@
+"""Command bench and post script tests that need no simulator"""
+
+import pytest
+
+from bootosc import jitter_post, spice, trim_bench
+from bootosc.measure import MeasureError
+
+HEADER = """.lib models.lib mos_ss
+.option seed=1 reltol=1e-4
+.temp -40
+.param vdd=1.08
+"""
+
+
+@pytest.fixture
+def header(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    path.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return path
+
+
+def test_header_moves_temperature_and_supply(header):
+    text = spice.header(temp=105, vdd=1.32)
+    assert ".temp 105\n" in text and ".param vdd=1.32\n" in text
+    assert ".temp -40" not in text and "vdd=1.08" not in text
+
+
+def test_header_without_temperature_fails(header):
+    header.write_text(HEADER.replace(".temp -40\n", ""))
+    with pytest.raises(MeasureError):
+        spice.header(temp=105)
+
+
+def test_header_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError):
+        spice.header()
+
+
+def test_top_level_drops_its_netlist_includes():
+    text = spice.top_level()
+    assert ".subckt boot_osc" in text
+    assert "build/netlist" not in text
+
+
+def test_bench_body_keeps_stimuli_and_drops_analyses():
+    body = spice.bench_body("osc.sp")
+    assert "boot_osc" in body and ".tran" not in body.lower() and ".control" not in body
+    assert "stimulus.spice" in body and "../" not in body
+
+
+def test_trim_deck_runs_every_code(header):
+    text = trim_bench.deck(spice.header(), [(code, f"trim_{code}.txt") for code in (0, 7, 15)], 170)
+    assert text.count("tran 10p 170n") == 3
+    assert "alterparam code=15" in text and "wrdata trim_7.txt v(clk)" in text
+
+
+def test_jitter_reads_the_last_printed_value():
+    assert jitter_post.printed("cmp_noise_mv = 1.0\ncmp_noise_mv = 2.5e-01\n", "cmp_noise_mv") == 0.25
+    with pytest.raises(MeasureError):
+        jitter_post.printed("ichg_ua = 99\n", "cmp_noise_mv")
+    with pytest.raises(MeasureError):
+        jitter_post.printed("cmp_noise_mv = failed\n", "cmp_noise_mv")
+
+
+def test_jitter_without_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        jitter_post.figures(tmp_path)
