@@ -13,7 +13,7 @@ rsrc node mid 1.5meg
 xsrc_c node 0 cparasitic c=124f
 
 * load with the comparator input
-xcmp node 0 cparasitic c=150f
+xcmp node 0 cparasitic c=53f
 
 * release the reset at 10 ns, with the drivers of phase_latch
 vrst_in rst_in 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)

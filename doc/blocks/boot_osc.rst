@@ -115,7 +115,7 @@ The bench cells (``en``, trim and clock tree buffers) run from their own source 
      - ``en`` rises at 5 ns, 850 ns in all (about 40 cycles). Prints ``quick_freq_mhz`` over cycles 10 to 20 and ``quick_supply_ma`` from 400 to 800 ns as a first look. The latch starts in phase B by ``.ic``, the state that ``en`` low holds.
      - ``osc.txt`` with ``v(clk)``, ``v(en)``, ``i(vvdd)``
    * - ``disable``
-     - ``en`` rises at 5 ns, and four times it falls for 40 ns after five cycles, at 0, 1/4, 1/2 and 3/4 of a period after a rising ``clk`` edge. The fall times are taken from the typical ``osc`` run and stay fixed, so the phases move at the other corners. Because each restart after a drop is the same as the first start, the four drops keep their spacing of 4.79 ns after the restart, which spreads them over 0.6 of a period at 40 MHz and 0.9 of a period at 62.5 MHz.
+     - ``en`` rises at 5 ns, and four times it falls for 40 ns after five cycles, at 0, 1/4, 1/2 and 3/4 of a period after a rising ``clk`` edge. The fall times are fixed in the deck. Each restart after a drop is the same as the first start, so the four drops keep their spacing of 4.8 ns after the restart, which spreads them over 0.6 of a period at 40 MHz and 0.9 of a period at 62.5 MHz.
      - ``disable.txt`` with ``v(clk)``, ``v(en)``
    * - ``recovery``
      - ``en`` high from the start, ``node_a`` and ``node_b`` start at 1 V by ``.ic``, with the latch in phase A (``.ic`` on ``q`` and ``qb``), then again in phase B. The second run uses ``alterparam`` and ``reset`` in the same session, 320 ns each.
@@ -128,46 +128,6 @@ You run a deck with, for example::
 Results
 -------
 
-The decks were run at the typical corner only, on the leaf netlists of that time (timing_cap with ``main_side`` of 22.94 um). Every figure below is on the schematic, with the output folder given by ``--out``. The ``disable`` fall times come from the ``osc_typ2`` run.
+The figures of these decks at every corner are in the datasheet's results table, from the sign-off run that it names.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Figure
-     - Value
-     - Limit
-   * - ``signoff sim signoff/boot_osc.toml osc --corner typ_1p20V_27C -j 2 --out build/work/w3/osc_typ2``
-     - ``freq_mhz``
-     - 52.15 MHz
-     - 47.5 to 52.5 MHz
-   * -
-     - ``duty_pct``
-     - 50.46%
-     - 47 to 53%
-   * -
-     - ``first_edge_ns``
-     - 9.83 ns
-     - at most 50 ns
-   * -
-     - ``cycle10_error_pct``
-     - 0.018%
-     - at most 1%
-   * -
-     - ``supply_ma``
-     - 0.983 mA
-     - at most 1.1 mA
-   * - ``signoff sim signoff/boot_osc.toml disable --corner typ_1p20V_27C -j 2 --out build/work/w3/disable_typ2``
-     - ``min_pulse_ns``
-     - 9.49 ns, no runt pulse
-     - at least 8 ns
-   * - ``signoff sim signoff/boot_osc.toml recovery --corner typ_1p20V_27C -j 2 --out build/work/w3/recovery_typ``
-     - ``start_ns``
-     - 20.9 ns (phase A start), 11.5 ns (phase B start)
-     - at most 100 ns
-
-In ``disable_typ2`` the drops came 0.13, 4.90, 9.69 and 14.47 ns after a rising ``clk`` edge, at phases 0.007, 0.255, 0.505 and 0.755 of the 19.17 ns period. The third drop crossed mid-swing 12 ps after ``clk`` fell. Every high phase ran its full 9.67 ns.
-
-In ``recovery_typ`` both comparators assert at the start, including the disarmed one, whose clamp does not hold its output low while its input is 0.3 V above ``vref``. The latch enters the state with both outputs high, both capacitors are reset, and both comparators release together, so the latch stays near mid-supply for about 2 ns before it resolves. From the phase B start this gives one full-swing ``clk`` pulse of 2.1 ns before the oscillation starts (``clk`` follows ``q``, which is high in that state). From the phase A start ``clk`` stays high until a normal first ramp ends. A hand run of the phase A start with the latch and timing nodes saved showed this sequence (``build/work/w3/diag_rec/d.sp``). The phase B start was read from ``clk`` alone, so its sequence is inferred from the same logic.
-
-The slow and fast corners have not been run for these three decks.
+In the ``recovery`` runs both comparators assert at the start, including the disarmed one, whose clamp does not hold its output low while its input is 0.3 V above ``vref``. The latch enters the state with both outputs high, both capacitors are reset, and both comparators release together, so the latch stays near mid-supply for about 2 ns before it resolves. From the phase B start this gives one full-swing ``clk`` pulse of about 2 ns before the oscillation starts, since ``clk`` follows ``q``, which is high in that state. From the phase A start ``clk`` stays high until a normal first ramp ends. A hand run of the phase A start with the latch and timing nodes saved showed this sequence (``build/work/w3/diag_rec/d.sp``). The phase B start was read from ``clk`` alone, so its sequence is inferred from the same logic. The short pulse comes only from a state that normal operation and enable never reach.

@@ -113,7 +113,7 @@ Benches
 
 ``comparator_stage`` finds the trip point of ``pout`` and prints g_m, R and C of each stage, the D/S and PINV figures and the headroom margins there. R is the rppd drop over the drain current in parallel with the pair's output conductance. C follows from R and the -3 dB frequency of each stage's own gain in an .ac run. The D/S load is read at 1 GHz with ``arm`` low, so that the clamp holds ``pout`` and M12 adds no Miller charge, and with the mirror and pair currents taken from their own gate voltages. Drive probes (1 um devices at full gate drive) give the on-currents and gate capacitances that the inverter estimate uses.
 
-``comparator_noise`` biases the comparator at the same trip point and runs .noise from 1 MHz to 100 GHz at the second preamplifier output. ``cmp_noise_mv`` is the integrated output noise divided by the low-frequency gain of the chain. The bench source resistors are noiseless. Noise of the D/S pair and later stages is not included. Noise below 1 MHz is left out, because period jitter weights noise at frequency f by 2 sin(pi f T), which is under 0.13 at 1 MHz for the 20 ns period.
+The ``jitter`` bench biases the comparator at the same trip point and runs .noise from 1 MHz to 100 GHz at the second preamplifier output. ``cmp_noise_mv`` is the integrated output noise divided by the low-frequency gain of the chain. The bench source resistors are noiseless. Noise of the D/S pair and later stages is not included. Noise below 1 MHz is left out, because period jitter weights noise at frequency f by 2 sin(pi f T), which is under 0.13 at 1 MHz for the 20 ns period.
 
 Delay
 -----
@@ -173,27 +173,27 @@ The end of the chain in the budget (the second preamplifier output reaching I_SS
      - 105 C
      - Run
    * - typ_1p20V_27C
-     - 0.781 ns
-     - 0.812 ns
-     - 0.862 ns
-     - ``--corner typ_1p20V_27C --out build/work/w2/final_cmp_typ_1p20V_27C``
+     - 0.728 ns
+     - 0.757 ns
+     - 0.806 ns
+     - ``--corner typ_1p20V_27C --out build/work/main/cmp_typ_1p20V_27C``
    * - slow_1p08V_m40C
-     - 0.864 ns
-     - 0.887 ns
-     - 0.934 ns
-     - ``--corner slow_1p08V_m40C --out build/work/w2/final_cmp_slow_1p08V_m40C``
+     - 0.803 ns
+     - 0.828 ns
+     - 0.874 ns
+     - ``--corner slow_1p08V_m40C --out build/work/main/cmp_slow``
    * - fast_1p32V_105C
-     - 0.717 ns
-     - 0.751 ns
-     - 0.799 ns
-     - ``--corner fast_1p32V_105C --out build/work/w2/final_cmp_fast``
+     - 0.669 ns
+     - 0.700 ns
+     - 0.746 ns
+     - ``--corner fast_1p32V_105C --out build/work/main/cmp_fast_1p32V_105C``
    * - fast_1p32V_105C at 1.08 V
      - 0.756 ns
      - 0.788 ns
      - 0.837 ns
-     - ``--corner fast_1p32V_105C --at vdd=1.08 --out build/work/w2/final_cmp_ff108``
+     - ``--corner fast_1p32V_105C --at vdd=1.08 --out build/work/w2/final_cmp_ff108``, with ``vbn`` from a plain diode
 
-Every run is ``signoff sim signoff/boot_osc.toml comparator ... -j 2`` with the options in the last column, and the row's three temperatures run by default. The slope at the crossing is 79.99 V/us in every run. At typical the delay moves by -0.031 ns at -40 C and +0.051 ns at 105 C from its 27 C value.
+Every run is ``signoff sim signoff/boot_osc.toml comparator ... --at temp=-40,27,105`` with the options in the last column. The first three rows take ``vbn`` from the ``bias_tree`` cell, as the bench now does. The split by part in the table above and the last row come from earlier runs with ``vbn`` from a plain W=4u L=2u diode, which gave 0.812 ns at typical and 0.934 ns at ss, 1.08 V, 105 C. The slope at the crossing is 79.99 V/us in every run. At typical the delay moves by -0.029 ns at -40 C and +0.049 ns at 105 C from its 27 C value.
 
 Headroom
 --------
@@ -236,20 +236,20 @@ Current, offset, noise and input capacitance
      - Run
    * - comparator supply current before the crossing, typical, 27 C
      - preamplifiers 200 to 300 uA, D/S 50 uA
-     - 297 uA in all (135 + 103 preamplifiers, 60 D/S)
-     - ``final_cmp_typ_1p20V_27C``, and ``size_typ`` for the split
+     - 340 uA in all with ``vbn`` from the bias tree; 297 uA (135 + 103 preamplifiers, 60 D/S) with a plain diode
+     - ``cmp_typ_1p20V_27C``, and ``size_typ`` for the split
    * - offset sigma, 30 fixed-seed samples, typical
      - at most 3 mV
-     - 2.20 mV, mean -1.85 mV, from -5.45 to 2.88 mV
-     - ``signoff sim signoff/boot_osc.toml offset --corner typ_1p20V_27C -j 2 --out build/work/w2/offset0``
+     - 2.14 mV, from -6.17 to 3.00 mV
+     - ``signoff sim signoff/boot_osc.toml offset --corner typ_1p20V_27C -j 2 --out build/work/main/offset_typ``
    * - input-referred noise, typical
      - near 0.18 mV rms
-     - 0.203 mV rms (7.6 nV/rtHz at 1 MHz, chain gain 5.6)
-     - ``signoff sim signoff/boot_osc.toml comparator_noise --corner typ_1p20V_27C -j 2 --out build/work/w2/noise``
+     - 0.183 mV rms (7.2 nV/rtHz at 1 MHz, chain gain 6.6) with ``vbn`` from the bias tree
+     - ``signoff sim signoff/boot_osc.toml jitter --corner typ_1p20V_27C -j 1 --out build/work/main/jitter_typ``
    * - input-referred noise, ss, 1.08 V, 105 C
      - near 0.18 mV rms
-     - 0.265 mV rms (chain gain 4.4)
-     - ``... comparator_noise --corner slow_1p08V_m40C --at temp=105 -j 2 --out build/work/w2/noise_ss105``
+     - 0.265 mV rms (chain gain 4.4) with ``vbn`` from a plain diode
+     - ``... comparator_noise --corner slow_1p08V_m40C --at temp=105 -j 2 --out build/work/w2/noise_ss105``, a bench since merged into ``jitter``
    * - input capacitance on ``vin``, 0.1 to 0.69 V
      - about 150 fF assumed in the trim plan
      - 52.2 to 54.9 fF over all corners of the delay table
@@ -257,14 +257,14 @@ Current, offset, noise and input capacitance
 
 The offset row draws its 30 samples by itself, so the offset run needs no ``--samples``. The mean offset is systematic. The PINV trips just ahead of D/S balance and the first inverter has a low threshold, so the output flips before the inputs are equal. Offset at other temperatures was not run. The two D/S pairs of the oscillator take 120 uA against the 100 uA of the current budget, because 3 units of 20 uA are the nearest whole ratio above 50 uA. The preamplifiers of both comparators take 478 uA, inside their 400 to 600 uA line.
 
-The noise misses its 0.18 mV line by 0.02 mV at typical and by 0.09 mV at ss, 1.08 V, 105 C. To shorten the chain, the first-stage load was lowered from 95 fF to 80 fF and the first stage was raised from 120 uA to 140 uA, which moved the typical noise from 0.186 mV to 0.203 mV.
+With the bias tree's ``vbn`` the noise meets its 0.18 mV line at typical within 0.003 mV, and with a plain diode it missed it by 0.09 mV at ss, 1.08 V, 105 C. To shorten the chain, the first-stage load was lowered from 95 fF to 80 fF and the first stage was raised from 120 uA to 140 uA, which moved the typical noise from 0.186 mV to 0.203 mV.
 
 The input capacitance is about a third of the 150 fF in the trim plan. M1 is off for most of the ramp, and near the crossing it runs in weak inversion, where its gate holds little channel charge. The timing capacitor must count 53 fF, not 150 fF.
 
 Bias from the bias tree
 -----------------------
 
-The tails assume that ``vbn`` is the gate of a plain W=4u L=2u diode carrying 20 uA, which is what the benches build. The bias tree schematic now stacks a 40u/4u self-cascode device above that diode, so its ``vbn`` is 18 mV higher at typical (0.479 V against 0.461 V). With that stack in place of the diode, the hand runs ``build/work/w2/stackcheck/cmp_typ27.sp`` and ``build/work/w2/stackcheck/stage_ss105.sp`` (copies of the signoff decks with the diode replaced) give 340 uA and 0.758 ns at typical, and at ss, 1.08 V, 105 C a first-stage tail of 153 uA with a tail margin of 34 mV, below the 50 mV budget. Either the bias tree gives ``vbn`` from a plain diode or the tails must become self-cascodes of the same stack.
+The bias tree gives ``vbn`` from a self-cascoded diode, a 40u/4u device over the W=4u L=2u diode, so ``vbn`` is about 18 mV above the gate of a plain diode at the same current (0.479 V against 0.461 V at typical). A tail whose drain sits near the diode's own drain (0.18 V) copies it closely, and the tails here sit a little higher, so the comparator draws 340 uA at typical instead of 297 uA. The ``comparator``, ``offset`` and ``jitter`` benches take ``vbn`` from the ``bias_tree`` cell. The stage bench ``comparator_stage`` and the sizing script still use a plain diode. In hand runs with the stack (``build/work/w2/stackcheck/stage_ss105.sp``) the first tail carries 153 uA at ss, 1.08 V, 105 C, and its margin falls to 34 mV, below the 50 mV budget. That budget line is not met.
 
 Sizing script
 -------------

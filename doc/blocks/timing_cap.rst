@@ -42,7 +42,7 @@ Devices
      - Size
      - Role
    * - CMAIN
-     - cap_cmim 22.94 um square, 793.0 fF drawn
+     - cap_cmim 24.0 um square, 867.8 fF drawn
      - main capacitor C0
    * - CT0_1 to CT3_8
      - cap_cmim 3.90 um square, 23.44 fF drawn, one instance per unit
@@ -76,10 +76,10 @@ The node capacitance at code 0 is the sum of these parts at the typical corner:
 
    * - Part
      - Capacitance
-   * - CMAIN (22.94 um)
-     - 793.0 fF
-   * - comparator first-pair gate (bench stand-in)
-     - 150 fF
+   * - CMAIN (24.0 um)
+     - 867.8 fF
+   * - comparator first-pair gate (bench stand-in, ``cin_ff`` of the comparator bench)
+     - 53 fF
    * - bias tree output capacitance (bench stand-in, ``cout_a_ff`` of the bias_tree bench)
      - 124 fF
    * - CWIRE
@@ -87,24 +87,24 @@ The node capacitance at code 0 is the sum of these parts at the typical corner:
    * - MRST off, MDUM on, 15 open units
      - 52.2 fF
    * - total C(0), simulated
-     - 1139.2 fF
+     - 1117.1 fF
 
-C(7.5) is then 1139.2 + 7.5 × 22.80 = 1310.2 fF. To move C(7.5) by a given amount, change CMAIN by the same amount and solve 1.5·s² + 0.16·s = C for the new ``main_side``. Note that the top level adds its own 20 fF of wire on each timing node, which the sum above does not contain.
+C(7.5) is then 1117.1 + 7.5 × 22.80 = 1288.1 fF. To move C(7.5) by a given amount, change CMAIN by the same amount and solve 1.5·s² + 0.16·s = C for the new ``main_side``. Note that the top level adds its own 20 fF of wire on each timing node, which the sum above does not contain.
 
-For a half-period of 10 ns, the node needs C = (10 ns - t_loop)·I/(0.70 V - V0). With I = 99.6 uA, V0 = 5.9 mV (the start with the release kick) and a loop delay of 0.9 ns at every corner, that is 1.306 pF, which is code 7.3 at typical. At the slow and fast corners the bench's stand-ins (274 fF of cap_cpara) follow the kit's cap corner, although the comparator gate and the bias tree output do not. With that removed, the same 1.306 pF is code 3.5 at slow and code 12.0 at fast. The loop delay at each corner will move these codes, so the estimate leaves about three codes at each end.
+C0 was first placed for a 150 fF comparator input and a 0.9 ns loop delay. The comparator loads the node with 53 fF, the top level adds 20 fF of wire, and the loop delay is about 1.1 ns, so the typical best code came out at 11 (``trim`` at typ_1p20V_27C with CMAIN at 22.94 um). CMAIN was then enlarged by 75 fF to 24.0 um, which puts the best codes at 2 (slow), 7 (typical) and 13 (fast) in the ``trim`` runs, with two codes to spare at each end.
 
 Bench
 -----
 
-The block bench ``timing_cap`` charges ``node`` from 100 uA in parallel with 1.5 Mohm to a 0.35 V bench source, with 124 fF of cap_cpara for the bias tree's output and 150 fF for the comparator input. ``rst`` comes from an sg13g2_buf_8 fed by a 100 ps edge, and ``rst_b`` from an sg13g2_inv_4 on ``rst``, the drivers that ``phase_latch`` uses. Each trim bit comes from an sg13g2_buf_1 on a DC level. One transient runs for each of the codes 0, 1, 7, 8, 14 and 15, and the reset is released at 10 ns.
+The block bench ``timing_cap`` charges ``node`` from 100 uA in parallel with 1.5 Mohm to a 0.35 V bench source, with 124 fF of cap_cpara for the bias tree's output and 53 fF for the comparator input. ``rst`` comes from an sg13g2_buf_8 fed by a 100 ps edge, and ``rst_b`` from an sg13g2_inv_4 on ``rst``, the drivers that ``phase_latch`` uses. Each trim bit comes from an sg13g2_buf_1 on a DC level. One transient runs for each of the codes 0, 1, 7, 8, 14 and 15, and the reset is released at 10 ns.
 
 The capacitance is the current times the time between 0.05 V and 0.65 V, divided by 0.6 V. The window is centred on 0.35 V, where the bench source gives exactly 100 uA. ``v0_mv`` is the node at 9.95 ns, while ``rst`` is high. ``v0_start_mv`` extrapolates the ramp back to the 50% point of the falling ``rst``, so it also contains the release kick.
 
-The figures come from two runs:
+The figures come from these runs:
 
-C. ``signoff sim signoff/boot_osc.toml timing_cap --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C -j 2 --out build/work/w1/timing_cap_corners``
+C. ``signoff sim signoff/boot_osc.toml timing_cap --corner NAME -j 1 --out build/work/main/tcap_NAME``, once for each of typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_105C, with CMAIN at 24.0 um and the 53 fF comparator stand-in.
 
-D. ``signoff sim signoff/boot_osc.toml timing_cap --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --at vdd=1.08,1.32 --at temp=-40,105 -j 2 --out build/work/w1/timing_cap_drift``
+D. ``signoff sim signoff/boot_osc.toml timing_cap --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --at vdd=1.08,1.32 --at temp=-40,105 -j 2 --out build/work/w1/timing_cap_drift``, made earlier with CMAIN at 22.94 um and the 150 fF stand-in. It was not repeated after the change. The V0 figures depend on the reset switch and its drive, which did not change.
 
 Run D holds ss, 1.08 V, 105 C and the supply and temperature ends at every process corner.
 
@@ -120,27 +120,27 @@ Results
      - Run
    * - node capacitance at code 7.5
      - 1.31 pF
-     - 1.310 pF (tt), 1.434 pF (ss), 1.187 pF (ff)
+     - 1.288 pF (tt), 1.409 pF (ss), 1.167 pF (ff)
      - C
    * - trim unit Cu
      - 22.8 fF, Cu/C(0) near 0.02
-     - 22.80 fF and 0.0200 (tt), 25.07 fF (ss), 20.53 fF (ff)
+     - 22.80 fF and 0.0204 (tt), 25.07 fF (ss), 20.53 fF (ff)
      - C
    * - span of 15 steps
      - 1.30
-     - 1.300 (tt), 1.302 (ss), 1.298 (ff)
+     - 1.306 (tt), 1.308 (ss), 1.304 (ff)
      - C
    * - step at code 0 and at code 15, in capacitance
      - 1.8% and 1.4% of frequency, below 2%
-     - 1.98% and 1.54% (tt), 1.99% at code 0 (ss), so 1.80% and 1.40% of frequency with a 0.9 ns loop delay
+     - 2.02% at code 0 (tt), 2.03% (ss), 2.00% (ff), which the loop delay dilutes to 1.79 to 1.84% of frequency in the ``trim`` runs
      - C
    * - code at typical, slow, fast
      - 7 or 8, about 1, about 14
-     - estimate 7.3, 3.5, 12.0 (see above)
-     - C
+     - 7, 2, 13 in the ``trim`` runs
+     - ``trim``
    * - start voltage V0 at the end of reset (``v0_mv``)
      - at most 5 mV
-     - 2.57 mV (tt), at most 3.69 mV (ss, 1.08 V, 105 C)
+     - 2.57 mV (tt, run C), at most 3.69 mV (ss, 1.08 V, 105 C, run D)
      - C, D
    * - V0 over supply and temperature
      - within ±2 mV at each corner
