@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import size_comparator as sizing  # noqa: E402
 
 ROOT = sizing.ROOT
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PDK = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PLOT = ROOT / "doc/plots/stage_study.png"
@@ -243,6 +243,8 @@ def main(argv=None):
     parser.add_argument("--slope", type=float, default=80.0, help="input slope in V/us")
     args = parser.parse_args(argv)
     alpha = args.slope * 1e6
+    if not PDK.is_dir():
+        sys.exit(f"no IHP SG13G2 kit at {PDK}; set PDK_ROOT")
 
     # back end from the one-stage bench
     if args.stage_log:

@@ -25,7 +25,22 @@ A cascoded PMOS mirror copies five times the reference current into two cap_cmim
 
 Every figure below is on the schematic (transistors with estimated wire loads), since no block is drawn yet. The rows are the specification's, and the limits are those of `signoff/boot_osc.limits.toml`.
 
-RESULTS_TABLE
+| row | limit | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C | source |
+|---|---|---|---|---|---|
+| frequency at code 8 | 47.5 to 52.5 MHz at tt, 40 to 62.5 MHz | 49.39 MHz | 45.01 MHz | 54.06 MHz | schematic, `osc` |
+| error at the best code | at most 1% | 0.48% (code 7) | 0.86% (code 2) | 0.12% (code 13) | schematic, `trim` |
+| largest trim step | at most 2% | 1.82% | 1.84% | 1.79% | schematic, `trim` |
+| drift over supply and temperature | at most 3% | 1.82% | 2.06% | 1.76% | schematic, `trim` |
+| comparator delay at 80 V/us, -40 to 105 C | at most 1.2 ns | 0.806 ns | 0.874 ns | 0.746 ns | schematic, `comparator` |
+| duty cycle | 47 to 53% | 50.43% | 50.64% | 50.37% | schematic, `osc` |
+| first edge after enable | at most 50 ns | 10.36 ns | 11.47 ns | 9.43 ns | schematic, `osc` |
+| worst cycle from the tenth on | at most 1% | 0.016% | 0.013% | 0.027% | schematic, `osc` |
+| comparator offset sigma, 30 samples | at most 3 mV | 2.14 mV | | | schematic, `offset` |
+| supply current | at most 1.1 mA at tt | 0.981 mA | 0.943 mA | 1.014 mA | schematic, `osc` |
+| model against transistors | at most 2% | not built | not built | not built | |
+| period jitter (stretch) | at most 5 ps rms | 10.3 ps | 9.96 ps | 10.9 ps | estimate from .noise, `jitter` |
+
+The figures come from `signoff sim signoff/boot_osc.toml BENCH --corner NAME`, one bench at one corner, run on the netlists of this revision; the datasheet (`doc/datasheet.rst`) names each run folder and gives the project's own rows. The period jitter misses its stretch goal, and the model, the calibration controller and the drawn comparator are not built yet. `signoff/pending` lists each of them.
 
 The project's own rows hold the disable sequence and recovery, and check that arming a comparator takes no charge from the bias.
 
