@@ -43,11 +43,11 @@ osc: netlist build/.deps
 
 # Size the comparator from its one-stage bench
 size: netlist
-	$(PYTHON) scripts/size_comparator.py --corner typ_1p20V_27C --out build/work/size_typ
+	$(PYTHON) scripts/size_comparator.py --corner typ_1p20V_27C --out build/runs/size_typ
 
 # Sweep the preamplifier stage count and redraw doc/plots/stage_study.png
 stage-study: netlist
-	$(PYTHON) scripts/stage_study.py --corner typ_1p20V_27C --out build/work/stage_study
+	$(PYTHON) scripts/stage_study.py --corner typ_1p20V_27C --out build/runs/stage_study
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -52,7 +52,7 @@ You choose the trim code at 1.2 V and 27 C as the code whose frequency is neares
 Results
 -------
 
-The table gives each row of the specification at the three sign-off corners. The process corners carry their passive corners (wcs at ss, bcs at ff). The runs are ``signoff sim signoff/boot_osc.toml BENCH --corner NAME``, one bench at one corner, made on the netlists of this revision. Their output folders are named in the last column, under ``build/work/main/``.
+The table gives each row of the specification at the three sign-off corners. The process corners carry their passive corners (wcs at ss, bcs at ff). The runs are ``signoff sim signoff/boot_osc.toml BENCH --corner NAME``, one bench at one corner, made on the netlists of this revision. Their output folders are named in the last column, under ``build/runs/main/``.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. Runs named as ``build/work/...`` were hand or ``signoff sim`` runs during design and are not committed, so the command or the bench that now shows the fixed case is named where there is one.
+Each note gives what failed, its cause and the fix. Runs named as ``build/runs/...`` were hand or ``signoff sim`` runs during design and are not committed, so the command or the bench that now shows the fixed case is named where there is one.
 
 Bias tree
 ---------

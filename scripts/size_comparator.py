@@ -239,7 +239,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ_1p20V_27C")
     parser.add_argument("--at", default="", help="condition as for signoff sim, such as temp=105")
     parser.add_argument("--log", help="read this run log of comparator_stage instead of running it")
-    parser.add_argument("--out", default="build/work/size_comparator")
+    parser.add_argument("--out", default="build/runs/size_comparator")
     parser.add_argument("--slope", type=float, default=80.0, help="input slope in V/us")
     parser.add_argument("--p", type=float, default=-1.0, help="load index of equation 23")
     args = parser.parse_args(argv)

@@ -238,7 +238,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ_1p20V_27C", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float, help="temperature in place of the corner's")
     parser.add_argument("--stage-log", help="run log of comparator_stage at the same conditions, for the back end")
-    parser.add_argument("--out", default="build/work/stage_study")
+    parser.add_argument("--out", default="build/runs/stage_study")
     parser.add_argument("--plot", default=str(PLOT))
     parser.add_argument("--slope", type=float, default=80.0, help="input slope in V/us")
     args = parser.parse_args(argv)

@@ -5,7 +5,7 @@ The bias tree turns the 20 uA reference into two 100 uA charging currents and th
 
 .. important::
 
-   The iref diode keeps its size (W=4u L=2u ng=1), but its drain is no longer tied to its gate. MIREF works at a drain voltage (``diode_drain_v``) of 0.180 V at typical and 0.147 V (ff, -40 C) to 0.223 V (ss, 105 C) over all corners and ends, in runs A and B below. A tail that you size as a multiple of MIREF and whose drain sits near 0.2 V therefore copies it closely. ``vbn`` is 15 to 22 mV higher than the gate of a plain diode at the same current (hand runs ``char/char_ss.sp`` and ``bt/bt3_ss.sp`` at ss, in the uncommitted folder ``build/work/w1``).
+   The iref diode keeps its size (W=4u L=2u ng=1), but its drain is no longer tied to its gate. MIREF works at a drain voltage (``diode_drain_v``) of 0.180 V at typical and 0.147 V (ff, -40 C) to 0.223 V (ss, 105 C) over all corners and ends, in runs A and B below. A tail that you size as a multiple of MIREF and whose drain sits near 0.2 V therefore copies it closely. ``vbn`` is 15 to 22 mV higher than the gate of a plain diode at the same current (hand runs ``char/char_ss.sp`` and ``bt/bt3_ss.sp`` at ss, in the uncommitted folder ``build/runs/w1``).
 
 The leg MLEG and MLEG_C copies MIREF and MIREF_C and sinks 20 uA from the PMOS reference. Its drain node ``pgate`` sits one PMOS Vsg below VDD, so MLEG_CC, biased from ``vcasn``, shields the leg from the supply. ``vcas`` comes from the PMOS diode MCAS_DIODE, which carries 10 uA from the half-size sink MCAS_SINK and MCAS_SINK_C. MCASN_SRC copies that current into the diode stack MCASN_TOP and MCASN_BOT, which sets ``vcasn`` so that ``leg_top`` sits near 0.45 V. Every leg is fed forward from iref. The tree has no loop, so it needs no start-up circuit and has no stability case.
 
@@ -103,9 +103,9 @@ The block bench ``bias_tree`` feeds iref from 20 uA in parallel with 10 Mohm and
 
 The figures come from two runs:
 
-A. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C -j 2 --out build/work/w1/bias_tree_corners``
+A. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C -j 2 --out build/runs/w1/bias_tree_corners``
 
-B. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --at vdd=1.08,1.32 --at temp=-40,105 -j 2 --out build/work/w1/bias_tree_drift``
+B. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --at vdd=1.08,1.32 --at temp=-40,105 -j 2 --out build/runs/w1/bias_tree_drift``
 
 Run B holds the crossings ss, 1.08 V, 105 C (slow corner at 105 C) and ff, 1.08 V, 105 C (fast corner at 1.08 V), and the supply and temperature ends at every process corner.
 

@@ -123,11 +123,11 @@ The bench cells (``en``, trim and clock tree buffers) run from their own source 
 
 You run a deck with, for example::
 
-   signoff sim signoff/boot_osc.toml osc --corner typ_1p20V_27C -j 2 --out build/work/w3/osc_typ
+   signoff sim signoff/boot_osc.toml osc --corner typ_1p20V_27C -j 2 --out build/runs/w3/osc_typ
 
 Results
 -------
 
 The figures of these decks at every corner are in the datasheet's results table, from the sign-off run that it names.
 
-In the ``recovery`` runs both comparators assert at the start, including the disarmed one, whose clamp does not hold its output low while its input is 0.3 V above ``vref``. The latch enters the state with both outputs high, both capacitors are reset, and both comparators release together, so the latch stays near mid-supply for about 2 ns before it resolves. From the phase B start this gives one full-swing ``clk`` pulse of about 2 ns before the oscillation starts, since ``clk`` follows ``q``, which is high in that state. From the phase A start ``clk`` stays high until a normal first ramp ends. A hand run of the phase A start with the latch and timing nodes saved showed this sequence (``build/work/w3/diag_rec/d.sp``). The phase B start was read from ``clk`` alone, so its sequence is inferred from the same logic. The short pulse comes only from a state that normal operation and enable never reach.
+In the ``recovery`` runs both comparators assert at the start, including the disarmed one, whose clamp does not hold its output low while its input is 0.3 V above ``vref``. The latch enters the state with both outputs high, both capacitors are reset, and both comparators release together, so the latch stays near mid-supply for about 2 ns before it resolves. From the phase B start this gives one full-swing ``clk`` pulse of about 2 ns before the oscillation starts, since ``clk`` follows ``q``, which is high in that state. From the phase A start ``clk`` stays high until a normal first ramp ends. A hand run of the phase A start with the latch and timing nodes saved showed this sequence (``build/runs/w3/diag_rec/d.sp``). The phase B start was read from ``clk`` alone, so its sequence is inferred from the same logic. The short pulse comes only from a state that normal operation and enable never reach.

@@ -176,22 +176,22 @@ The end of the chain in the budget (the second preamplifier output reaching I_SS
      - 0.728 ns
      - 0.757 ns
      - 0.806 ns
-     - ``--corner typ_1p20V_27C --out build/work/main/cmp_typ_1p20V_27C``
+     - ``--corner typ_1p20V_27C --out build/runs/main/cmp_typ_1p20V_27C``
    * - slow_1p08V_m40C
      - 0.803 ns
      - 0.828 ns
      - 0.874 ns
-     - ``--corner slow_1p08V_m40C --out build/work/main/cmp_slow``
+     - ``--corner slow_1p08V_m40C --out build/runs/main/cmp_slow``
    * - fast_1p32V_105C
      - 0.669 ns
      - 0.700 ns
      - 0.746 ns
-     - ``--corner fast_1p32V_105C --out build/work/main/cmp_fast_1p32V_105C``
+     - ``--corner fast_1p32V_105C --out build/runs/main/cmp_fast_1p32V_105C``
    * - fast_1p32V_105C at 1.08 V
      - 0.756 ns
      - 0.788 ns
      - 0.837 ns
-     - ``--corner fast_1p32V_105C --at vdd=1.08 --out build/work/w2/final_cmp_ff108``, with ``vbn`` from a plain diode
+     - ``--corner fast_1p32V_105C --at vdd=1.08 --out build/runs/w2/final_cmp_ff108``, with ``vbn`` from a plain diode
 
 Every run is ``signoff sim signoff/boot_osc.toml comparator ... --at temp=-40,27,105`` with the options in the last column. The first three rows take ``vbn`` from the ``bias_tree`` cell, as the bench now does. The split by part in the table above and the last row come from earlier runs with ``vbn`` from a plain W=4u L=2u diode, which gave 0.812 ns at typical and 0.934 ns at ss, 1.08 V, 105 C. The slope at the crossing is 79.99 V/us in every run. At typical the delay moves by -0.029 ns at -40 C and +0.049 ns at 105 C from its 27 C value.
 
@@ -222,7 +222,7 @@ Headroom
      - within 0.001 mV of the rails
      - within 0.001 mV of the rails
 
-The margins are ``tail_margin_mv`` and ``ds_vgd_margin_mv`` of ``signoff sim signoff/boot_osc.toml comparator_stage --corner slow_1p08V_m40C --at temp=-40,105 -j 2 --out build/work/w2/stage_ss`` at the trip point, where the tail is measured with its PSP saturation voltage. The swings are ``pout_high_drop_mv``, ``out_low_mv`` and ``out_high_drop_mv`` of the run ``final_cmp_slow_1p08V_m40C``. At every other corner of the delay table, ``pout`` ends within 5.2 mV of VDD and ``out`` within 0.03 mV of both rails.
+The margins are ``tail_margin_mv`` and ``ds_vgd_margin_mv`` of ``signoff sim signoff/boot_osc.toml comparator_stage --corner slow_1p08V_m40C --at temp=-40,105 -j 2 --out build/runs/w2/stage_ss`` at the trip point, where the tail is measured with its PSP saturation voltage. The swings are ``pout_high_drop_mv``, ``out_low_mv`` and ``out_high_drop_mv`` of the run ``final_cmp_slow_1p08V_m40C``. At every other corner of the delay table, ``pout`` ends within 5.2 mV of VDD and ``out`` within 0.03 mV of both rails.
 
 Current, offset, noise and input capacitance
 ---------------------------------------------
@@ -241,15 +241,15 @@ Current, offset, noise and input capacitance
    * - offset sigma, 30 fixed-seed samples, typical
      - at most 3 mV
      - 2.14 mV, from -6.17 to 3.00 mV
-     - ``signoff sim signoff/boot_osc.toml offset --corner typ_1p20V_27C -j 2 --out build/work/main/offset_typ``
+     - ``signoff sim signoff/boot_osc.toml offset --corner typ_1p20V_27C -j 2 --out build/runs/main/offset_typ``
    * - input-referred noise, typical
      - near 0.18 mV rms
      - 0.183 mV rms (7.2 nV/rtHz at 1 MHz, chain gain 6.6) with ``vbn`` from the bias tree
-     - ``signoff sim signoff/boot_osc.toml jitter --corner typ_1p20V_27C -j 1 --out build/work/main/jitter_typ``
+     - ``signoff sim signoff/boot_osc.toml jitter --corner typ_1p20V_27C -j 1 --out build/runs/main/jitter_typ``
    * - input-referred noise, ss, 1.08 V, 105 C
      - near 0.18 mV rms
      - 0.265 mV rms (chain gain 4.4) with ``vbn`` from a plain diode
-     - ``... comparator_noise --corner slow_1p08V_m40C --at temp=105 -j 2 --out build/work/w2/noise_ss105``, a bench since merged into ``jitter``
+     - ``... comparator_noise --corner slow_1p08V_m40C --at temp=105 -j 2 --out build/runs/w2/noise_ss105``, a bench since merged into ``jitter``
    * - input capacitance on ``vin``, 0.1 to 0.69 V
      - about 150 fF assumed in the trim plan
      - 52.2 to 54.9 fF over all corners of the delay table
@@ -264,15 +264,15 @@ The input capacitance is about a third of the 150 fF in the trim plan. M1 is off
 Bias from the bias tree
 -----------------------
 
-The bias tree gives ``vbn`` from a self-cascoded diode, a 40u/4u device over the W=4u L=2u diode, so ``vbn`` is about 18 mV above the gate of a plain diode at the same current (0.479 V against 0.461 V at typical). A tail whose drain sits near the diode's own drain (0.18 V) copies it closely, and the tails here sit a little higher, so the comparator draws 340 uA at typical instead of 297 uA. The ``comparator``, ``offset`` and ``jitter`` benches take ``vbn`` from the ``bias_tree`` cell. The stage bench ``comparator_stage`` and the sizing script still use a plain diode. In hand runs with the stack (``build/work/w2/stackcheck/stage_ss105.sp``) the first tail carries 153 uA at ss, 1.08 V, 105 C, and its margin falls to 34 mV, below the 50 mV budget. That budget line is not met.
+The bias tree gives ``vbn`` from a self-cascoded diode, a 40u/4u device over the W=4u L=2u diode, so ``vbn`` is about 18 mV above the gate of a plain diode at the same current (0.479 V against 0.461 V at typical). A tail whose drain sits near the diode's own drain (0.18 V) copies it closely, and the tails here sit a little higher, so the comparator draws 340 uA at typical instead of 297 uA. The ``comparator``, ``offset`` and ``jitter`` benches take ``vbn`` from the ``bias_tree`` cell. The stage bench ``comparator_stage`` and the sizing script still use a plain diode. In hand runs with the stack (``build/runs/w2/stackcheck/stage_ss105.sp``) the first tail carries 153 uA at ss, 1.08 V, 105 C, and its margin falls to 34 mV, below the 50 mV budget. That budget line is not met.
 
 Sizing script
 -------------
 
 ``scripts/size_comparator.py`` runs ``comparator_stage`` through signoff sim, reads the figures of its run log and evaluates equations 15 to 32 of the paper. You run it with::
 
-   python3 scripts/size_comparator.py --corner typ_1p20V_27C --out build/work/w2/size_typ
-   python3 scripts/size_comparator.py --corner slow_1p08V_m40C --at temp=105 --out build/work/w2/size_ss105
+   python3 scripts/size_comparator.py --corner typ_1p20V_27C --out build/runs/w2/size_typ
+   python3 scripts/size_comparator.py --corner slow_1p08V_m40C --at temp=105 --out build/runs/w2/size_ss105
 
 ``--log FILE`` reads an existing run log of ``comparator_stage`` and runs nothing. The D/S follows equation 18, whose first term is the final rise of equation 21. The PINV is taken through equation 15, because its PMOS drive (1.7 mA at full gate drive) never saturates against its 9 uA load before ``pout`` crosses. Equation 18 taken literally, with the load as I_SS3, gives 0.90 ns at typical. The inverters use equations 15 and 18 as well, with g_m taken as 2 I_on / VDD.
 
@@ -317,10 +317,10 @@ At typical the stage gains are 2.55 and 2.20, the first stage's unity frequency 
 Stage study
 -----------
 
-``scripts/stage_study.py`` builds n identical stages (n = 1 to 4) from 240 uA in all, the preamplifier current of the cell. Each stage takes 12/n units of the diode, a pair of 96/n um at L=0.25u and n times 0.95 kohm, so the gain per stage stays at 2.3 at typical, as in the paper's division of one stage into n (section 5.1). Every chain drives the D/S pair, PINV and inverters copied from the cell's netlist. The script writes its decks to ``build/work/stage_study/``, runs them with ngspice, and writes ``doc/plots/stage_study.png`` (generated by the script, do not edit). You run it with::
+``scripts/stage_study.py`` builds n identical stages (n = 1 to 4) from 240 uA in all, the preamplifier current of the cell. Each stage takes 12/n units of the diode, a pair of 96/n um at L=0.25u and n times 0.95 kohm, so the gain per stage stays at 2.3 at typical, as in the paper's division of one stage into n (section 5.1). Every chain drives the D/S pair, PINV and inverters copied from the cell's netlist. The script writes its decks to ``build/runs/stage_study/``, runs them with ngspice, and writes ``doc/plots/stage_study.png`` (generated by the script, do not edit). You run it with::
 
-   python3 scripts/stage_study.py --stage-log build/work/w2/size_typ/spec/comparator_stage/typ_1p20V_27C/run.log --out build/work/stage_study/typ
-   python3 scripts/stage_study.py --corner slow_1p08V_m40C --temp 105 --stage-log build/work/w2/size_ss105/spec/comparator_stage/slow_1p08V_m40C_temp_105.0/run.log --out build/work/stage_study/slow_105 --plot build/work/w2/stage_study_ss105.png
+   python3 scripts/stage_study.py --stage-log build/runs/w2/size_typ/spec/comparator_stage/typ_1p20V_27C/run.log --out build/runs/stage_study/typ
+   python3 scripts/stage_study.py --corner slow_1p08V_m40C --temp 105 --stage-log build/runs/w2/size_ss105/spec/comparator_stage/slow_1p08V_m40C_temp_105.0/run.log --out build/runs/stage_study/slow_105 --plot build/runs/w2/stage_study_ss105.png
 
 Without ``--stage-log`` it runs ``comparator_stage`` itself for the back end of equation 20.
 
@@ -355,7 +355,7 @@ Without ``--stage-log`` it runs ``comparator_stage`` itself for the back end of 
 
 .. image:: ../plots/stage_study.png
 
-With identical stages the optimum is one stage at both corners, and equation 30 agrees (n_opt = 0.77 with the unity frequency of a stage that drives its own copy). A stage that drives an equal stage reaches only 8.9 Grad/s, because the wide next pair dominates its load. The cell keeps two stages but tapers the second (12u/0.4u against 48u/0.25u), which lifts the first stage to 18.9 Grad/s and gives 0.812 ns, 0.10 ns behind a single stage of 240 uA. The taper was chosen over one stage for offset and noise. With one stage of gain 2.3, the D/S pair's 5 mV of offset would add 2.1 mV rather than 0.9 mV, for an estimated sigma of 2.45 mV (calculated from the kit's mismatch coefficients, not simulated). In the hand run ``build/work/w2/noise_n1/noise_n1.sp`` the single stage alone gives 0.220 mV of noise, against 0.203 mV for the two stages of the cell.
+With identical stages the optimum is one stage at both corners, and equation 30 agrees (n_opt = 0.77 with the unity frequency of a stage that drives its own copy). A stage that drives an equal stage reaches only 8.9 Grad/s, because the wide next pair dominates its load. The cell keeps two stages but tapers the second (12u/0.4u against 48u/0.25u), which lifts the first stage to 18.9 Grad/s and gives 0.812 ns, 0.10 ns behind a single stage of 240 uA. The taper was chosen over one stage for offset and noise. With one stage of gain 2.3, the D/S pair's 5 mV of offset would add 2.1 mV rather than 0.9 mV, for an estimated sigma of 2.45 mV (calculated from the kit's mismatch coefficients, not simulated). In the hand run ``build/runs/w2/noise_n1/noise_n1.sp`` the single stage alone gives 0.220 mV of noise, against 0.203 mV for the two stages of the cell.
 
 Not run
 -------

@@ -127,7 +127,7 @@ The delays are taken from the ``cmp`` input at mid-swing to the output at mid-sw
 
 You run it with, for example::
 
-   signoff sim signoff/boot_osc.toml phase_latch --corner typ_1p20V_27C -j 2 --out build/work/w3/phase_latch_typ_1p20V_27C
+   signoff sim signoff/boot_osc.toml phase_latch --corner typ_1p20V_27C -j 2 --out build/runs/w3/phase_latch_typ_1p20V_27C
 
 Results
 -------
@@ -144,56 +144,56 @@ Every figure below is on the schematic, from the run named in its row, with the 
      - ``clk_fall_ns``
      - ``dummy_lag_ns``
      - checks at 1
-   * - ``--corner typ_1p20V_27C --out build/work/w3/phase_latch_typ_1p20V_27C``
+   * - ``--corner typ_1p20V_27C --out build/runs/w3/phase_latch_typ_1p20V_27C``
      - 0.277
      - 0.275
      - 0.211
      - 0.299
      - 0.048
      - 10 of 10
-   * - ``--corner slow_1p08V_m40C --out build/work/w3/phase_latch_slow_1p08V_m40C``
+   * - ``--corner slow_1p08V_m40C --out build/runs/w3/phase_latch_slow_1p08V_m40C``
      - 0.442
      - 0.440
      - 0.334
      - 0.476
      - 0.083
      - 10 of 10
-   * - ``--corner fast_1p32V_105C --out build/work/w3/phase_latch_fast_1p32V_105C``
+   * - ``--corner fast_1p32V_105C --out build/runs/w3/phase_latch_fast_1p32V_105C``
      - 0.204
      - 0.201
      - 0.156
      - 0.224
      - 0.031
      - 10 of 10
-   * - ``--corner slow_1p08V_m40C --at temp=105 --out build/work/w3/phase_latch_slow_105C``
+   * - ``--corner slow_1p08V_m40C --at temp=105 --out build/runs/w3/phase_latch_slow_105C``
      - 0.438
      - 0.436
      - 0.332
      - 0.470
      - 0.083
      - 10 of 10
-   * - ``--corner typ_1p20V_27C --at temp=-40 --out build/work/w3/phase_latch_typ_T-40``
+   * - ``--corner typ_1p20V_27C --at temp=-40 --out build/runs/w3/phase_latch_typ_T-40``
      - 0.273
      - 0.270
      - 0.208
      - 0.296
      - 0.046
      - 10 of 10
-   * - ``--corner typ_1p20V_27C --at temp=105 --out build/work/w3/phase_latch_typ_T105``
+   * - ``--corner typ_1p20V_27C --at temp=105 --out build/runs/w3/phase_latch_typ_T105``
      - 0.285
      - 0.283
      - 0.218
      - 0.309
      - 0.049
      - 10 of 10
-   * - ``--corner typ_1p20V_27C --at vdd=1.08 --out build/work/w3/phase_latch_typ_V1.08``
+   * - ``--corner typ_1p20V_27C --at vdd=1.08 --out build/runs/w3/phase_latch_typ_V1.08``
      - 0.351
      - 0.347
      - 0.267
      - 0.380
      - 0.060
      - 10 of 10
-   * - ``--corner typ_1p20V_27C --at vdd=1.32 --out build/work/w3/phase_latch_typ_V1.32``
+   * - ``--corner typ_1p20V_27C --at vdd=1.32 --out build/runs/w3/phase_latch_typ_V1.32``
      - 0.230
      - 0.228
      - 0.176
@@ -226,6 +226,6 @@ Budgets
    * - duty cycle 50% within 3%
      - 3%
      - ``clk_fall_ns`` minus ``clk_rise_ns`` is 0.088 ns at typical, which makes the high phase 0.18 ns longer than the low phase, about 0.4% of duty at 50 MHz
-     - met, the whole oscillator gives 50.46% at typical (``osc --out build/work/w3/osc_typ2``)
+     - met, the whole oscillator gives 50.46% at typical (``osc --out build/runs/w3/osc_typ2``)
 
-The 0.1 ns target cannot be reached with kit cells at these loads. The release path has five stages (input nand2_1, latch gate, copy gate and the two stages of buf_8), and the input nand2_1 alone takes 59 ps at typical. Seven variants of the gate sizes were run by hand at typical (decks ``d_v0.sp`` to ``d_v7.sp`` in ``build/work/w3/diag``), with releases of 0.277 to 0.362 ns, and the present one was the fastest. The extra 0.18 ns lengthens each half-period, which the trim code absorbs, and its supply dependence counts in the delay term of the drift budget.
+The 0.1 ns target cannot be reached with kit cells at these loads. The release path has five stages (input nand2_1, latch gate, copy gate and the two stages of buf_8), and the input nand2_1 alone takes 59 ps at typical. Seven variants of the gate sizes were run by hand at typical (decks ``d_v0.sp`` to ``d_v7.sp`` in ``build/runs/w3/diag``), with releases of 0.277 to 0.362 ns, and the present one was the fastest. The extra 0.18 ns lengthens each half-period, which the trim code absorbs, and its supply dependence counts in the delay term of the drift budget.

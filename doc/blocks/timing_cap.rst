@@ -102,9 +102,9 @@ The capacitance is the current times the time between 0.05 V and 0.65 V, divided
 
 The figures come from these runs:
 
-C. ``signoff sim signoff/boot_osc.toml timing_cap --corner NAME -j 1 --out build/work/main/tcap_NAME``, once for each of typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_105C, with CMAIN at 24.0 um and the 53 fF comparator stand-in.
+C. ``signoff sim signoff/boot_osc.toml timing_cap --corner NAME -j 1 --out build/runs/main/tcap_NAME``, once for each of typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_105C, with CMAIN at 24.0 um and the 53 fF comparator stand-in.
 
-D. ``signoff sim signoff/boot_osc.toml timing_cap --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --at vdd=1.08,1.32 --at temp=-40,105 -j 2 --out build/work/w1/timing_cap_drift``, made earlier with CMAIN at 22.94 um and the 150 fF stand-in. It was not repeated after the change. The V0 figures depend on the reset switch and its drive, which did not change.
+D. ``signoff sim signoff/boot_osc.toml timing_cap --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --at vdd=1.08,1.32 --at temp=-40,105 -j 2 --out build/runs/w1/timing_cap_drift``, made earlier with CMAIN at 22.94 um and the 150 fF stand-in. It was not repeated after the change. The V0 figures depend on the reset switch and its drive, which did not change.
 
 Run D holds ss, 1.08 V, 105 C and the supply and temperature ends at every process corner.
 
