@@ -1,25 +1,11 @@
 Comparator arming against the charging current
-.include ../build/netlist/bias_tree.spice
 .include ../build/netlist/comparator.spice
 
 Vvdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* Feed iref from the bench source
-Iiref vdd iref 20u
-Riref iref 0 10meg
-Ciref iref 0 0.2p
-
-xbias iref ichg_a ichg_b vbn vdd 0 bias_tree
-
-* Hold both timing nodes at mid-ramp
-Vnode_a ichg_a 0 0.35
-Vnode_b ichg_b 0 0.35
-
-* Reference network of the top level
-Vvref vref_source 0 0.70
-Rvref vref_source vref 5k
-xcref vref 0 cap_cmim w=36.5u l=36.5u
+* Bias tree and reference network
+.include bias.spice
 
 * Both comparator inputs held in reset
 Vreset reset_level 0 0

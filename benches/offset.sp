@@ -1,5 +1,4 @@
 Comparator input offset from a DC sweep
-.include ../build/netlist/bias_tree.spice
 .include ../build/netlist/comparator.spice
 
 * supplies, the comparator on its own
@@ -8,18 +7,8 @@ vddc vddc 0 {vdd}
 rmidtop vdd mid 1meg
 rmidbot mid 0 1meg
 
-* reference network of the top level
-vrefsrc vrefsrc 0 0.70
-rrefsrc vrefsrc vref 5k
-xcref vref 0 cap_cmim w=36.5u l=36.5u m=1
-
-* cascoded iref source into the bias tree, its outputs held at mid-ramp
-iref 0 iref 20u
-riref iref 0 10meg
-ciref iref 0 0.2p
-xbias iref ichg_a ichg_b vbn vdd 0 bias_tree
-vnode_a ichg_a 0 0.35
-vnode_b ichg_b 0 0.35
+* bias tree and reference network
+.include bias.spice
 
 * arm held high by a kit buffer
 xarm arm vdd vdd 0 sg13g2_buf_1

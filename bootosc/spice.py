@@ -31,7 +31,8 @@ def bench_body(deck):
         if word in (".tran", ".meas", ".measure", ".end", ".op", ".save", ".print") or re.match(r"(?i)\.include\s+\S*boot_osc\.spice", line.strip()):
             continue
         if word == ".include":
-            line = f'.include "{(ROOT / "benches" / line.split()[1].strip(chr(34) + chr(39))).resolve()}"'
+            target = line.split()[1].strip("'\"")
+            line = f'.include "{(ROOT / "benches" / target).resolve()}"'
         kept.append(line)
     return "\n".join(kept)
 

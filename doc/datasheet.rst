@@ -116,7 +116,7 @@ The table gives each row of the specification at the three sign-off corners. The
      - 2.14 mV
      - not sampled
      - not sampled
-     - ``offset_typ``
+     - ``check_offset``
    * - supply current, reference included
      - at most 1.1 mA at tt
      - 0.981 mA

@@ -240,8 +240,8 @@ Current, offset, noise and input capacitance
      - ``cmp_typ_1p20V_27C``, and ``size_typ`` for the split
    * - offset sigma, 30 fixed-seed samples, typical
      - at most 3 mV
-     - 2.14 mV, from -6.17 to 3.00 mV
-     - ``signoff sim signoff/boot_osc.toml offset --corner typ_1p20V_27C -j 2 --out build/runs/main/offset_typ``
+     - 2.14 mV, from -6.17 to 2.99 mV
+     - ``signoff sim signoff/boot_osc.toml offset --corner typ_1p20V_27C -j 4 --out build/runs/main/check_offset``
    * - input-referred noise, typical
      - near 0.18 mV rms
      - 0.183 mV rms (7.2 nV/rtHz at 1 MHz, chain gain 6.6) with ``vbn`` from the bias tree
