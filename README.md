@@ -56,7 +56,7 @@ Run the tests, then `signoff run` on every configuration in `signoff/`, then pri
 
     make check
 
-`make check` took 17 minutes (1,046 s for the whole of `.ci/run`) on 8 cores in the CI run of this revision, whose sign-off run ended in SIGNOFF OPEN with only the pending rows failing. `.ci/run` installs the packages and runs the same steps.
+`make check` took 19 minutes (1,117 s for the whole of `.ci/run`) on 8 cores in the CI run of this revision, whose sign-off run ended in SIGNOFF OPEN with only the pending rows failing. `.ci/run` installs the packages and runs the same steps.
 
 Other targets: `make size` prints the comparator's sizing from the equations of Analysis and Design of Continuous-Time Comparator, sections 4 and 5, and `make stage-study` sweeps the preamplifier stage count in ngspice and redraws `doc/plots/stage_study.png`.
 
