@@ -7,7 +7,9 @@ CELLS := bias_tree timing_cap comparator phase_latch
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/boot_osc.toml
 
-.PHONY: all netlist test check osc size stage-study signoff clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlist layout layout-rules test check osc size stage-study crossings signoff clean
 
 all: netlist
 
@@ -22,6 +24,31 @@ build/netlist/%.spice: cells/%.sch
 	@xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $< > build/netlist/$*.log 2>&1 || true
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 
+layout: build/gds/comparator.gds build/extracted/comparator_merged.spice
+
+# Draw the comparator in Magic, then add the EXTBlock that Magic leaves out over rppd
+# Magic can stop on a script error and still exit 0, so the GDS is removed first and checked after.
+build/gds/comparator.gds: layout/comparator.tcl layout/extblock.py
+	@mkdir -p build/gds
+	@echo "layout comparator"
+	@rm -f $@
+	@LAYOUT_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl < /dev/null > build/gds/comparator.log 2>&1 || true
+	@test -s $@ || { echo "magic wrote no GDS for comparator"; cat build/gds/comparator.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+# Extract the comparator and merge its identical parallel fingers, which halves its simulation time
+build/extracted/comparator_merged.spice: build/gds/comparator.gds build/netlist/comparator.spice
+	signoff extract signoff/comparator.toml comparator -D extracted=
+	$(PYTHON) -m bootosc.reduce_netlist build/extracted/comparator.spice -o $@
+
+# Hold LU.b and the wide-metal spaces of the drawn comparator to the kit's rules
+# signoff takes a command bench's figures only when it reads the netlist, so this stands in for the rows.
+layout-rules: build/gds/comparator.gds build/.deps
+	$(PYTHON) -m bootosc.layout_rules $< --cell comparator | tee build/gds/layout_rules.txt
+	@awk '$$1 == "tie_distance_um" && $$2 == "=" { tie = $$3 } \
+	      $$1 == "wide_space_margin_um" && $$2 == "=" { margin = $$3 } \
+	      END { if (tie == "" || margin == "" || tie + 0 > 20 || margin + 0 < 0) { print "layout rules not met"; exit 1 } }' build/gds/layout_rules.txt
+
 # Install the Python packages once
 build/.deps: requirements.txt
 	@mkdir -p build
@@ -32,7 +59,7 @@ test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
 # Run the tests, then sign off every configuration
-check: netlist test
+check: netlist layout test layout-rules
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; \
@@ -48,6 +75,10 @@ size: netlist
 # Sweep the preamplifier stage count and redraw doc/plots/stage_study.png
 stage-study: netlist
 	$(PYTHON) scripts/stage_study.py --corner typ_1p20V_27C --out build/runs/stage_study
+
+# Run each block's shortest benches at the crossings of transistor and passive corners, outside CI
+crossings: netlist layout build/.deps
+	$(PYTHON) scripts/crossings.py --out build/runs/crossings --parallel 3 --jobs 2
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -45,14 +45,6 @@ C {lab_pin.sym} 180 90 0 0 {name=l14 lab=t1}
 C {lab_pin.sym} 180 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 180 120 0 0 {name=l16 lab=vss}
 T {140 uA, seven 4 um fingers of the iref diode so that the ratio holds} 200 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 80 260 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 80 230 0 0 {name=l17 lab=o1n}
-C {lab_pin.sym} 80 290 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 280 260 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 280 230 0 0 {name=l19 lab=o1p}
-C {lab_pin.sym} 280 290 0 0 {name=l20 lab=vss}
-T {wire estimate across the common-centroid pair} 80 310 0 0 0.2 0.2 {}
-T {as C1} 300 270 0 0 0.2 0.2 {}
 T {Second preamplifier} 600 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 680 -120 0 0 {name=R3 w=2e-6 l=25.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 -150 0 0 {name=l21 lab=vdd}
@@ -62,17 +54,17 @@ C {sg13g2_pr/rppd.sym} 880 -120 0 0 {name=R4 w=2e-6 l=25.9e-6 model=rppd body=vs
 C {lab_pin.sym} 880 -150 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 -90 0 0 {name=l24 lab=o2p}
 T {matched to R3} 900 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=M4 l=0.4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=M4 l=0.4u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.88p ad=2.88p ps=17.44u pd=17.44u}
+as=3.18p ad=2.28p ps=20.12u pd=13.52u}
 C {lab_pin.sym} 640 0 0 0 {name=l25 lab=o1p}
 C {lab_pin.sym} 680 -30 0 0 {name=l26 lab=o2n}
 C {lab_pin.sym} 680 30 0 0 {name=l27 lab=t2}
 C {lab_pin.sym} 680 0 0 0 {name=l28 lab=vss}
-T {4.8 um2, its offset is divided by the first gain, its gate is most of the first load} 700 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=M5 l=0.4u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
+T {4.8 um2, its offset is divided by the first gain, its gate is most of the first load; four 3 um fingers, since three per side cannot be drawn common-centroid} 700 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 0 0 0 {name=M5 l=0.4u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.88p ad=2.88p ps=17.44u pd=17.44u}
+as=3.18p ad=2.28p ps=20.12u pd=13.52u}
 C {lab_pin.sym} 840 0 0 0 {name=l29 lab=o1n}
 C {lab_pin.sym} 880 -30 0 0 {name=l30 lab=o2p}
 C {lab_pin.sym} 880 30 0 0 {name=l31 lab=t2}
@@ -86,14 +78,6 @@ C {lab_pin.sym} 780 90 0 0 {name=l34 lab=t2}
 C {lab_pin.sym} 780 150 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 780 120 0 0 {name=l36 lab=vss}
 T {100 uA, five 4 um fingers} 800 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 680 260 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 680 230 0 0 {name=l37 lab=o2n}
-C {lab_pin.sym} 680 290 0 0 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 260 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 880 230 0 0 {name=l39 lab=o2p}
-C {lab_pin.sym} 880 290 0 0 {name=l40 lab=vss}
-T {wire estimate to the D/S pair} 680 310 0 0 0.2 0.2 {}
-T {as C3} 900 270 0 0 0.2 0.2 {}
 T {Differential to single-ended} 1200 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -120 0 0 {name=M9 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -135,10 +119,6 @@ C {lab_pin.sym} 1380 90 0 0 {name=l58 lab=t3}
 C {lab_pin.sym} 1380 150 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1380 120 0 0 {name=l60 lab=vss}
 T {60 uA, three 4 um fingers, the nearest whole ratio above 50 uA} 1400 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1480 260 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1480 230 0 0 {name=l61 lab=dso}
-C {lab_pin.sym} 1480 290 0 0 {name=l62 lab=vss}
-T {wire estimate to the PINV gate} 1480 310 0 0 0.2 0.2 {}
 T {PMOS inverter with switched load} 1800 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 -120 0 0 {name=M12 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -172,10 +152,6 @@ C {lab_pin.sym} 2080 -30 0 0 {name=l76 lab=pout}
 C {lab_pin.sym} 2080 30 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 2080 0 0 0 {name=l78 lab=vss}
 T {clamp holds pout low while disarmed, small because it only has to win once M12 is off} 2100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1880 260 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1880 230 0 0 {name=l79 lab=pout}
-C {lab_pin.sym} 1880 290 0 0 {name=l80 lab=vss}
-T {wire estimate} 1900 300 0 0 0.2 0.2 {}
 T {Arm inverter} 1800 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1860 480 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -226,7 +202,3 @@ C {lab_pin.sym} 2680 -30 0 0 {name=l102 lab=out}
 C {lab_pin.sym} 2680 30 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2680 0 0 0 {name=l104 lab=vss}
 T {with M21, threshold near 0.6 VDD} 2700 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2480 260 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2480 230 0 0 {name=l105 lab=ob}
-C {lab_pin.sym} 2480 290 0 0 {name=l106 lab=vss}
-T {wire estimate} 2500 300 0 0 0.2 0.2 {}

@@ -36,6 +36,14 @@ Comparator
 
 **Tails sized against a plain diode.** The comparator benches first made ``vbn`` from a plain 4u/2u diode, while the bias tree gives it from the self-cascoded diode, about 18 mV higher. Every comparator bench now takes ``vbn`` from the ``bias_tree`` cell itself.
 
+**Dummy on the tail node.** In a first trial cell, a dummy finger that shared the first pair's end diffusion, with its gate on ``vss`` and both terminals on ``t1``, stayed in the LVS netlist as an extra device, because only dummies with every terminal on one net are dropped. Every dummy now has its own diffusion, 0.21 um from its row, with gate, source and drain on ``vss``.
+
+**Second pair not common-centroid.** M4 and M5 had three fingers each, and three fingers a side have no common centroid in one row. They now have four 3 um fingers each (w=12u ng=4), drawn ABBA with a dummy at each end.
+
+**Resistors without EXTBlock.** Magic writes rppd without the EXTBlock layer (111/0), so LVS found no resistor in the first GDS. ``layout/extblock.py`` adds EXTBlock 0.18 um around the resistor poly after Magic, and ``make layout`` runs it.
+
+**First DRC of the logic row.** The first drawing of the logic row failed M2.b, M1.d and M2.d. A 0.20 um Metal2 riser between a Via2 pad and a gate contact pad left a notch, the drain pads of the 0.5 um devices were under the Metal1 area, and stacked Via1 and Via2 left Metal2 islands under the Metal2 area. The risers are now 0.26 um wide, the drain pads 0.29 by 0.33 um, and every stack sits on a Metal2 pad of at least the minimum area.
+
 Phase latch and top level
 -------------------------
 

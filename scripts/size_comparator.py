@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/boot_osc.toml"
+CONFIG = "scripts/sizing.toml"
 NETLIST = ROOT / "build/netlist/comparator.spice"
 
 # The paper's simulations run 30 to 35% above its analysis.
@@ -187,7 +187,7 @@ def predict(fig, widths, alpha, p=-1.0):
 
 def run_stage_bench(corner, at, out):
     """Run the one-stage bench through signoff and return its run log."""
-    command = ["signoff", "sim", CONFIG, "comparator_stage", "--corner", corner, "-j", "2", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, "comparator_stage", "--schematic", "--corner", corner, "-j", "2", "--out", str(out)]
     if at:
         command += ["--at", at]
     print("running", " ".join(command), flush=True)

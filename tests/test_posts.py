@@ -1,10 +1,15 @@
 """Bench post script tests on synthetic runs"""
 
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from bootosc import disable_post, measure, osc_post, recovery_post
+from bootosc import disable_post, duty_post, measure, osc_post, recovery_post
 from waves import clock, square_edges, write
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_osc_figures(tmp_path):
@@ -26,21 +31,109 @@ def test_osc_without_file_fails(tmp_path):
         osc_post.figures(tmp_path, 1.2)
 
 
-def test_disable_finds_a_runt(tmp_path):
-    edges = square_edges(10e-9, 20e-9, 0.5, 3) + [75e-9, 76e-9] + square_edges(100e-9, 20e-9, 0.5, 3)
-    time, clk = clock(edges, end=200e-9)
-    _, en = clock([1e-9, 20e-9, 40e-9, 60e-9, 80e-9, 100e-9, 120e-9, 140e-9], end=200e-9)
-    write(tmp_path / "disable.txt", {"time": time, "v(clk)": clk, "v(en)": en})
+EIGHT_PHASES = [(2 * k + 1) / 16 for k in range(8)]
+
+
+def disable_run(folder, phases, runts=(), period=20e-9):
+    """Enable, two cycles and a share of the third, en low at that phase, then 40 ns off; runts follow chosen drops."""
+    clk_edges, en_edges, enable = [], [], 5e-9
+    for index, phase in enumerate(phases):
+        first = enable + 10e-9
+        second = first + period
+        drop = second + phase * period
+        clk_edges += [first, first + period / 2, second, second + period / 2]
+        en_edges += [enable, drop]
+        for place, width in runts:
+            if place == index:
+                clk_edges += [second + period, second + period + width]
+        enable = drop + 40e-9
+    end = enable + 20e-9
+    time, clk = clock(sorted(clk_edges), end=end)
+    _, en = clock(en_edges, end=end)
+    write(folder / "disable.txt", {"time": time, "v(clk)": clk, "v(en)": en})
+
+
+def test_disable_sees_eight_phases(tmp_path):
+    disable_run(tmp_path, EIGHT_PHASES)
     found = disable_post.figures(tmp_path, 1.2)
-    assert found["min_pulse_ns"] == pytest.approx(1.0, abs=0.01)
+    assert found["min_pulse_ns"] == pytest.approx(10.0, abs=0.01)
+    assert found["drops"] == 8 and found["runt_pulses"] == 0
+    assert found["phase_span"] == pytest.approx(0.875, abs=0.002)
 
 
-def test_disable_clean_pulses(tmp_path):
-    edges = square_edges(10e-9, 20e-9, 0.5, 3) + square_edges(100e-9, 20e-9, 0.5, 3)
-    time, clk = clock(edges, end=200e-9)
-    _, en = clock([1e-9, 20e-9, 40e-9, 60e-9, 80e-9, 100e-9, 120e-9, 140e-9], end=200e-9)
+def test_disable_phases_known_answer(tmp_path):
+    disable_run(tmp_path, EIGHT_PHASES)
+    wave = measure.read_wrdata(tmp_path / "disable.txt", ["v(clk)", "v(en)"])
+    phases = disable_post.drop_phases(wave["time"], wave["v(clk)"], wave["v(en)"], 1.2)
+    assert phases == pytest.approx(EIGHT_PHASES, abs=0.002)
+
+
+@pytest.mark.parametrize("runts", [((2, 1e-9), (6, 2e-9)), ((2, 2e-9), (6, 1e-9))])
+def test_disable_takes_the_shortest_pulse(tmp_path, runts):
+    disable_run(tmp_path, EIGHT_PHASES, runts)
+    assert disable_post.figures(tmp_path, 1.2)["min_pulse_ns"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_disable_fails_on_clustered_drops(tmp_path):
+    disable_run(tmp_path, [0.6 + 0.04 * k for k in range(8)])
+    with pytest.raises(measure.MeasureError, match="span"):
+        disable_post.figures(tmp_path, 1.2)
+
+
+def test_disable_fails_on_seven_drops(tmp_path):
+    disable_run(tmp_path, EIGHT_PHASES[:7])
+    with pytest.raises(measure.MeasureError, match="fewer than the 8"):
+        disable_post.figures(tmp_path, 1.2)
+
+
+def test_disable_fails_on_a_drop_before_a_whole_period(tmp_path):
+    time, clk = clock([15e-9, 25e-9], end=100e-9)
+    _, en = clock([5e-9, 30e-9], end=100e-9)
     write(tmp_path / "disable.txt", {"time": time, "v(clk)": clk, "v(en)": en})
-    assert disable_post.figures(tmp_path, 1.2)["min_pulse_ns"] == pytest.approx(10.0, abs=0.01)
+    with pytest.raises(measure.MeasureError, match="before a whole period"):
+        disable_post.figures(tmp_path, 1.2)
+
+
+@pytest.mark.parametrize("phases, span", [([0.1, 0.2, 0.9], 0.3), ([0.4, 0.5, 0.6], 0.2)])
+def test_phase_span_in_either_order(phases, span):
+    assert disable_post.phase_span(phases) == pytest.approx(span)
+    assert disable_post.phase_span(phases[::-1]) == pytest.approx(span)
+
+
+@pytest.mark.parametrize("post, name", [(disable_post, "disable.txt"), (duty_post, "duty_mismatch.txt")])
+def test_missing_and_garbled_waveforms_fail(tmp_path, post, name):
+    with pytest.raises(measure.MeasureError):
+        post.figures(tmp_path, 1.2)
+    shutil.copy(CASES / "clk_en_garbled.txt", tmp_path / name)
+    with pytest.raises(measure.MeasureError):
+        post.figures(tmp_path, 1.2)
+
+
+def duty_run(folder, edges):
+    time, clk = clock(edges)
+    _, en = clock([5e-9], end=time[-1] + 1e-12)
+    write(folder / "duty_mismatch.txt", {"time": time, "v(clk)": clk, "v(en)": en[:len(time)]})
+
+
+def test_duty_known_answer(tmp_path):
+    duty_run(tmp_path, square_edges(15e-9, 20e-9, 0.48, 13))
+    found = duty_post.figures(tmp_path, 1.2)
+    assert found["duty_pct"] == pytest.approx(48.0, abs=0.05)
+    assert found["freq_mhz"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_duty_leaves_out_the_first_cycles(tmp_path):
+    early = square_edges(15e-9, 25e-9, 0.40, 3)
+    duty_run(tmp_path, early + square_edges(90e-9, 20e-9, 0.52, 10))
+    found = duty_post.figures(tmp_path, 1.2)
+    assert found["duty_pct"] == pytest.approx(52.0, abs=0.05)
+    assert found["freq_mhz"] == pytest.approx(50.0, rel=1e-3)
+
+
+def test_duty_fails_on_too_few_cycles(tmp_path):
+    duty_run(tmp_path, square_edges(15e-9, 20e-9, 0.5, 10))
+    with pytest.raises(measure.MeasureError, match="fewer than 12"):
+        duty_post.figures(tmp_path, 1.2)
 
 
 @pytest.mark.parametrize("slow", ["q1", "q0"])

@@ -160,4 +160,4 @@ def test_back_end_needs_the_cell():
 def test_back_end_of_the_cell():
     print("back end of build/netlist/comparator.spice")
     names = {line.split()[0] for line in study.back_end(sizing.NETLIST.read_text())}
-    assert names == {f"XM{k}" for k in range(7, 22)} | {"XC5", "XC6", "XC7"}
+    assert names == {f"XM{k}" for k in range(7, 22)}
