@@ -1,5 +1,6 @@
 """Trim sweep and drift of the whole oscillator"""
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure, post, spice
@@ -7,6 +8,10 @@ from . import measure, post, spice
 TARGET_MHZ = 50.0
 CODES = range(16)
 STOP_NS = 170
+
+# Two ngspice sessions of one thread run at once, so the longest bench of CI takes half the time
+SESSIONS = 2
+
 DRIFT_POINTS = [(1.08, -40), (1.08, 105), (1.32, -40), (1.32, 105), (1.2, -40), (1.2, 105)]
 
 
@@ -31,6 +36,12 @@ def deck(header, runs, stop_ns):
     ])
 
 
+def run_all(jobs, folder):
+    """Run (deck text, name) pairs, SESSIONS at a time; the first failure is raised."""
+    with ThreadPoolExecutor(SESSIONS) as pool:
+        list(pool.map(lambda job: spice.run(job[0], folder, job[1]), jobs))
+
+
 def frequency_mhz(path, vdd):
     """Mean frequency over the last five cycles of one run."""
     wave = measure.read_wrdata(path, ["v(clk)"])
@@ -42,17 +53,21 @@ def figures(folder):
     vdd = post.supply()
 
     # Sweep the codes at the corner's supply and temperature
-    spice.run(deck(spice.header(), [(code, f"trim_{code}.txt") for code in CODES], STOP_NS), folder, "trim_sweep")
+    halves = [CODES[0::2], CODES[1::2]]
+    run_all([(deck(spice.header(), [(code, f"trim_{code}.txt") for code in half], STOP_NS), f"trim_sweep_{index}")
+             for index, half in enumerate(halves)], folder)
     frequencies = [frequency_mhz(folder / f"trim_{code}.txt", vdd) for code in CODES]
     code, error = measure.best_code(frequencies, TARGET_MHZ)
     found = {f"freq_code{k}_mhz": value for k, value in enumerate(frequencies)}
     found |= {"best_code": code, "error_pct": error, "step_max_pct": measure.largest_step_pct(frequencies)}
 
     # Hold the best code over supply and temperature
+    names = {f"drift_{supply:g}V_{temperature:g}C".replace("-", "m").replace(".", "p"): (supply, temperature)
+             for supply, temperature in DRIFT_POINTS}
+    run_all([(deck(spice.header(temp=temperature, vdd=supply), [(code, f"{name}.txt")], STOP_NS), name)
+             for name, (supply, temperature) in names.items()], folder)
     drift = {}
-    for supply, temperature in DRIFT_POINTS:
-        name = f"drift_{supply:g}V_{temperature:g}C".replace("-", "m").replace(".", "p")
-        spice.run(deck(spice.header(temp=temperature, vdd=supply), [(code, f"{name}.txt")], STOP_NS), folder, name)
+    for name, (supply, _) in names.items():
         drift[name] = frequency_mhz(folder / f"{name}.txt", supply)
         found[f"{name}_mhz"] = drift[name]
     deviation, worst = measure.worst_drift_pct(frequencies[code], drift)
