@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case worked by hand against the plan, with its severity, the fix that the design carries, and the bench or run that covers it. A second set of cases, found later by reading the plan, is at the end.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case worked by hand against the plan, with its severity, the fix that the design carries, and the bench or run that covers it. A second set of cases, found later by reading the plan, follows it, and a third set, from the review of the layout plan and from the drawn comparator and the crossings, is at the end.
 
 First review
 ------------
@@ -39,7 +39,7 @@ First review
      - An asynchronous disable right after a rising edge cut the high phase to any width.
      - serious
      - A falling ``en`` acts only in phase B (``en`` ORed with ``q``), so clk stops low after a full high phase.
-     - ``disable``, which drops ``en`` at four phases and holds the shortest pulse to 8 ns
+     - ``disable``, which drops ``en`` at eight phases an eighth of a period apart, placed from the period that the same run measures, and holds the shortest pulse to 8 ns at every corner
    * - R6
      - The charging mirror lost saturation at ss, 1.08 V, 105 C, where Vdsat grows to 0.18 V.
      - minor
@@ -93,3 +93,45 @@ Second review
      - serious
      - The calibration controller must keep counting after start-up and move the code by one step when the error passes half a step. Its bench must calibrate cold and then warm the model to 105 C.
      - not built yet: listed in ``signoff/pending`` with the calibration controller
+
+Third review
+------------
+
+The first case below is from a review of the plan for the drawn comparator, the model and the calibration controller, made with the figures of the schematic. The others were found while drawing and extracting the comparator and in the crossings run. The review's cases on the model and the calibration controller enter this table with the parts that they concern, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - Extraction lowers every code by one or two steps, since the extracted input wiring adds capacitance to ``node_a`` and ``node_b`` and the slower comparator adds loop delay. A corner that kept two codes spare on the schematic could keep none, and a code that wraps falls below 40 MHz.
+     - minor
+     - C0 is re-centred wherever a corner or crossing keeps less than one code spare at either end at 1.2 V, 27 C. On the extracted comparator code 8 fell by 0.9 to 1.2% at the three corners (``ext_osc_NAME`` against the schematic runs ``osc2_NAME``) and the fewest spare codes are 2 below (ss with wcs passives) and 3 above (ff with bcs passives), so C0 stays. The code saturates at 0 and 15 in the calibration controller, which is not built yet.
+     - ``trim`` at the three corners on the extracted comparator (runs ``ext_trim_NAME``), and the trim search at the four 27 C crossings of ``make crossings``
+   * - L1
+     - The kit's LU.b check flags only N+ that has no substrate tie within 20 um at all, so it does not give the distance, and a region whose far end is out of reach of the nearest tie can pass.
+     - minor
+     - ``bootosc/layout_rules.py`` measures the largest distance from any point of N+ outside an NWell to a contacted tie. The NMOS rows are ringed by ties, and the farthest point lies 2.552 um from one.
+     - ``make layout-rules``, which ``make check`` runs; the row ``tie_distance`` of the comparator's configuration
+   * - L2
+     - The kit's wide-metal rules miss the space between two wide lines that face each other.
+     - minor
+     - The rule script measures every space beside a wide line, wide or narrow, and holds the least margin to zero. The comparator has one wide line, the 0.6 um ``vdd`` rail on Metal2, with 3.690 um to spare.
+     - ``make layout-rules``; the row ``wide_space_margin``
+   * - L3
+     - The drawn first-stage outputs differ in wiring, 16.6 fF on ``o1n`` against 12.2 fF on ``o1p``, since ``o1n`` runs further to the second pair. Unequal loads delay one side of the first stage more than the other during the ramp.
+     - minor
+     - None drawn. The imbalance is estimated at about 0.3 mV of dynamic offset from the first stage's slope, and both comparators carry the same imbalance, so it adds a common shift to both half-periods.
+     - not simulated: the offset row is sampled on the schematic, and the duty row under mismatch (``duty_mismatch``) runs on the extraction
+   * - L4
+     - The input capacitance of the comparator rose from 53 to 54 fF on the schematic to 64 to 65 fF after extraction, which the timing capacitor counts.
+     - minor
+     - The trim range was checked on the extraction rather than re-centred, as in T5.
+     - ``comparator`` on the extraction (``cmp_ext_NAME``, ``cin_ff``) and ``trim`` (``ext_trim_NAME``)
+
+The crossings run found no fault. At each of the nine crossings the whole oscillator oscillates with full-swing edges and meets its rows, the comparator meets 1.2 ns, and the trim search at the four 27 C crossings ends within 0.78% (datasheet, section Crossings, made by ``make crossings``).

@@ -44,6 +44,10 @@ Comparator
 
 **First DRC of the logic row.** The first drawing of the logic row failed M2.b, M1.d and M2.d. A 0.20 um Metal2 riser between a Via2 pad and a gate contact pad left a notch, the drain pads of the 0.5 um devices were under the Metal1 area, and stacked Via1 and Via2 left Metal2 islands under the Metal2 area. The risers are now 0.26 um wide, the drain pads 0.29 by 0.33 um, and every stack sits on a Metal2 pad of at least the minimum area.
 
+**Fingers merged into one multi-finger device.** Magic lists each finger of the drawn comparator as a device, 82 in all with the dummies, and the whole-oscillator benches ran about 1.6 times slower than on the schematic. A first reduction merged the parallel fingers of each device into one with ng=N. The kit's model then treats them as one device with shared diffusion and recomputes its junctions, and the first pair's gate capacitance came to 38 fF against 56 fF for the separate fingers. ``bootosc/reduce_netlist.py`` now merges only identical fingers, with m=N, which the model multiplies exactly (mismatch too, since its sigma scales with m·W·L), and drops the dummies whose terminals are all on one net. The extraction falls from 82 to 36 devices and the delay at typical, 105 C stays 0.838 ns.
+
+**Extraction that needs its own output.** With ``extracted`` set to the merged netlist, ``signoff extract`` refused to run on a clean build, because the file that it names did not exist yet. ``make layout`` now runs ``signoff extract`` with ``-D extracted=`` (Magic's own netlist) and then writes the merged one from it.
+
 Phase latch and top level
 -------------------------
 

@@ -1,7 +1,7 @@
 Boot oscillator top level
 =========================
 
-The top level ``boot_osc`` is hand-written SPICE that connects the four leaf cells, the reference decoupling and the estimated wire loads. The charging outputs of ``bias_tree`` connect straight to the timing nodes, so ``ichg_a`` is ``node_a`` and ``ichg_b`` is ``node_b``. Both ``timing_cap`` instances share the trim pins. Both comparators share ``vref`` and ``vbn``. The ``.include`` lines name the leaf netlists in ``build/netlist``, and signoff replaces them with its own copies of the listed cells.
+The top level ``boot_osc`` is hand-written SPICE that connects the four leaf cells, the reference decoupling and the estimated wire loads. The charging outputs of ``bias_tree`` connect straight to the timing nodes, so ``ichg_a`` is ``node_a`` and ``ichg_b`` is ``node_b``. Both ``timing_cap`` instances share the trim pins. Both comparators share ``vref`` and ``vbn``. The ``.include`` lines name the leaf netlists in ``build/netlist``, and signoff replaces them with its own copies of the listed cells. The comparator is the drawn cell's extraction (capacitance only, identical fingers merged), which the configuration names with the comparator's layout key, and the other cells are schematics with the estimated wire loads below.
 
 Ports
 -----
@@ -83,7 +83,7 @@ Each load is a cap_cpara instance to ``vss``, which follows the kit's parasitic 
 Benches
 -------
 
-The three whole-oscillator decks include ``spice/boot_osc.spice`` and ``benches/stimulus.spice``. The stimulus file holds the bench side of every pin, which is the same in each deck.
+The whole-oscillator decks include ``spice/boot_osc.spice`` and ``benches/stimulus.spice``. The stimulus file holds the bench side of every pin, which is the same in each deck.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,11 @@ The bench cells (``en``, trim and clock tree buffers) run from their own source 
      - ``en`` rises at 5 ns, 850 ns in all (about 40 cycles). Prints ``quick_freq_mhz`` over cycles 10 to 20 and ``quick_supply_ma`` from 400 to 800 ns as a first look. The latch starts in phase B by ``.ic``, the state that ``en`` low holds.
      - ``osc.txt`` with ``v(clk)``, ``v(en)``, ``i(vvdd)``
    * - ``disable``
-     - ``en`` rises at 5 ns, and four times it falls for 40 ns after five cycles, at 0, 1/4, 1/2 and 3/4 of a period after a rising ``clk`` edge. The fall times are fixed in the deck. Each restart after a drop is the same as the first start, so the four drops keep their spacing of 4.8 ns after the restart, which spreads them over 0.6 of a period at 40 MHz and 0.9 of a period at 62.5 MHz.
+     - A first run to 60 ns measures the second rising ``clk`` edge after ``en`` rises and the period before it. The deck then sets the drops from them with ``alterparam`` and runs again from the same start: eight times ``en`` rises, stays high up to 1/16, 3/16 and so on to 15/16 of a period after the second rising edge, and falls for 40 ns. Each restart is the same as the first start, so the drops fall an eighth of a period apart at every corner and sample. The post script measures the phase of each drop in the waveform and fails if there are fewer than eight or they span less than 7/8 of a period, less 1%.
      - ``disable.txt`` with ``v(clk)``, ``v(en)``
+   * - ``duty_mismatch``
+     - ``en`` rises at 5 ns, 280 ns in all, which holds 12 rising edges after enable at 45 MHz. The post script skips three cycles and takes the duty cycle and frequency over the next eight. It runs once for each fixed-seed mismatch sample, so the two comparators, timing capacitors and charging legs differ as on silicon.
+     - ``duty_mismatch.txt`` with ``v(clk)``, ``v(en)``
    * - ``recovery``
      - ``en`` high from the start, ``node_a`` and ``node_b`` start at 1 V by ``.ic``, with the latch in phase A (``.ic`` on ``q`` and ``qb``), then again in phase B. The second run uses ``alterparam`` and ``reset`` in the same session, 320 ns each.
      - ``recovery_q1.txt`` and ``recovery_q0.txt`` with ``v(clk)``

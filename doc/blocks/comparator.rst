@@ -59,7 +59,7 @@ Devices
      -
    * - second preamplifier pair
      - M4, M5
-     - 12u/0.4u, ng=3
+     - 12u/0.4u, ng=4 (3 um fingers, for a common centroid in one row)
      - 103 uA in all
    * - second loads
      - R3, R4
@@ -97,12 +97,8 @@ Devices
      - M18, M19 and M20, M21
      - N 1.5u, P 0.5u (low threshold), then N 1u, P 4u (high threshold)
      -
-   * - wire estimates
-     - C1 to C7
-     - cap_cpara, 5 fF on the first outputs, 3 fF on the second outputs and the D/S output, 2 fF on ``pout`` and ``ob``
-     -
 
-The currents are from the trip-point operating point of ``comparator_stage`` at typical (run ``size_typ`` below). The PINV load is half the diode width with a 2 um finger, so its ratio is approximate. It sets no timing, only the pull-down of ``pout`` and the current after firing.
+The schematic carried seven wire estimates of cap_cpara (C1 to C7, 2 to 5 fF on the inner nodes) until the cell was drawn; the extraction now holds the wiring. The currents are from the trip-point operating point of ``comparator_stage`` at typical (run ``size_typ`` below), made with M4 and M5 at ng=3 and the wire estimates. The PINV load is half the diode width with a 2 um finger, so its ratio is approximate. It sets no timing, only the pull-down of ``pout`` and the current after firing.
 
 Benches
 -------
@@ -158,9 +154,9 @@ Delay
      - 0.934 ns
    * - comparator extracted
      - 0.85 ns
-     - not run
+     - 0.785 ns (``cmp_ext_typ_1p20V_27C``)
      - 1.10 ns
-     - not run
+     - 0.905 ns (``cmp_ext_slow_1p08V_m40C`` at 105 C)
 
 The end of the chain in the budget (the second preamplifier output reaching I_SS2/2g_m2) is not a node voltage, so the simulated split puts the second term of equation 21 into the D/S figure. The sum of the two is the fair comparison. The PINV and the inverters miss their lines by 0.06 and 0.015 ns, and the typical total misses 0.76 ns by 0.05 ns, while the ss, 1.08 V, 105 C total meets its 1.00 ns target. The specification's limit is 1.2 ns.
 
@@ -240,8 +236,8 @@ Current, offset, noise and input capacitance
      - ``cmp_typ_1p20V_27C``, and ``size_typ`` for the split
    * - offset sigma, 30 fixed-seed samples, typical
      - at most 3 mV
-     - 2.14 mV, from -6.17 to 2.99 mV
-     - ``signoff sim signoff/boot_osc.toml offset --corner typ_1p20V_27C -j 4 --out build/runs/main/check_offset``
+     - 2.14 mV, from -6.19 to 2.99 mV
+     - ``signoff sim signoff/boot_osc.toml offset --corner typ_1p20V_27C --schematic -j 2 --out build/runs/main/sch_offset_typ``
    * - input-referred noise, typical
      - near 0.18 mV rms
      - 0.183 mV rms (7.2 nV/rtHz at 1 MHz, chain gain 6.6) with ``vbn`` from the bias tree
@@ -360,7 +356,7 @@ With identical stages the optimum is one stage at both corners, and equation 30 
 Not run
 -------
 
-Layout, extraction and the delay after extraction were not run. Offset was sampled at typical only, and noise at typical and at ss, 1.08 V, 105 C. The comparator was not simulated together with the bias tree, the timing capacitor or the phase latch. The two hand runs above copy only the bias tree's diode stack.
+Offset was sampled at typical only, on the schematic, and noise at typical and at ss, 1.08 V, 105 C before the cell was drawn. The split of the delay by part in the budget table above, the headroom table and the sizing script are from the schematic. Wire resistance, offset and noise of the extracted cell, and antenna rules were not run. The comparator runs with the bias tree, the timing capacitors and the phase latch in every whole-oscillator bench (boot oscillator chapter).
 
 Layout
 ------
@@ -404,33 +400,44 @@ Every NMOS column and the logic row are ringed by p+ ties on ``vss``, and the lo
      - -40 C
      - 27 C
      - 105 C
+     - Run
    * - typ_1p20V_27C, extracted
      - 0.750 ns
      - 0.785 ns
      - 0.838 ns
+     - ``cmp_ext_typ_1p20V_27C``
    * - slow_1p08V_m40C, extracted
      - 0.820 ns
      - 0.852 ns
      - 0.905 ns
+     - ``cmp_ext_slow_1p08V_m40C``
    * - fast_1p32V_105C, extracted
      - 0.692 ns
      - 0.728 ns
      - 0.778 ns
+     - ``cmp_ext_fast_1p32V_105C``
    * - typ_1p20V_27C, schematic
      - 0.675 ns
      - 0.705 ns
      - 0.752 ns
+     - ``cmp_sch_typ_1p20V_27C``
    * - slow_1p08V_m40C, schematic
      - 0.735 ns
      - 0.761 ns
      - 0.808 ns
+     - ``cmp_sch_slow_1p08V_m40C``
    * - fast_1p32V_105C, schematic
      - 0.627 ns
      - 0.658 ns
      - 0.702 ns
+     - ``cmp_sch_fast_1p32V_105C``
 
-The extracted rows are ``delay_ns`` of ``signoff run signoff/comparator.toml -j 2``, which simulates Magic's extraction (capacitance only, 140.7 fF of wiring in ``comparator.wiring_fF``) with ``vbn`` from the schematic of the bias tree. The same run finds no DRC error, matches 25 devices and 7 ports in LVS, and catches the planted fault. The schematic rows are ``signoff sim signoff/comparator.toml comparator --schematic -j 2``, on the schematic without wire estimates. Extraction adds 0.077 to 0.097 ns (11 to 12%), and the worst figure, 0.905 ns at ss, 1.08 V, 105 C, is within the 1.10 ns budget and the specification's 1.2 ns. The input capacitance ``cin_ff`` rises from 52 to 55 fF on the schematic to 64.4 to 65.2 fF after extraction, and the timing capacitor must count it.
+The rows are ``delay_ns`` of ``signoff sim signoff/comparator.toml comparator --corner NAME --at temp=-40,27,105 -j 2 --out build/runs/main/RUN``, with ``--schematic`` for the schematic rows, which have no wire estimates. The extracted rows simulate Magic's extraction (capacitance only, 140.7 fF of wiring in ``comparator.wiring_fF``) with its identical parallel fingers merged by ``bootosc/reduce_netlist.py``, and ``vbn`` from the schematic of the bias tree. The unmerged extraction gave the same delays to 1 ps in an earlier run of the configuration, which also found no DRC error, matched 25 devices and 7 ports in LVS, and caught the planted fault; the CI run repeats those checks. Extraction adds 0.065 to 0.097 ns (10 to 12%), and the worst figure, 0.905 ns at ss, 1.08 V, 105 C, is within the 1.10 ns budget and the specification's 1.2 ns. The input capacitance ``cin_ff`` rises from 52 to 55 fF on the schematic to 64.4 to 65.2 fF after extraction, and the timing capacitor must count it.
 
 The signoff command reports the delay row as met on the schematic and fails it, because the bias tree that feeds ``vbn`` has no layout, and a configuration of kind analog cannot mark it as a bench fixture. The row is listed in ``signoff/pending`` with a 'tool:' reason, and the item ``comparator_delay/schematic`` of the same run still holds the figure to 1.2 ns.
+
+``bootosc/layout_rules.py`` measures the same two rules on the GDS by its own geometry, and ``make layout-rules`` holds its figures to the rows ``tie_distance`` and ``wide_space_margin`` (run of this revision, ``build/gds/layout_rules.txt``). The farthest point of N+ outside a well lies 2.552 um from a contacted substrate tie, against 20 um (LU.b). The least space beside a wide line is 3.930 um on Metal2 beside the ``vdd`` rail, 3.690 um more than the 0.24 um of M2.e; Metal1 and Metal3 have no line wide enough for the rules, and Metal4, Metal5 and TopMetal2 are not used. The signoff command takes a command bench's figures only when the command reads the netlist, so the two rows stand in ``signoff/pending`` with a 'tool:' reason and the make target holds them.
+
+The wiring of the two first-stage outputs is not equal: Magic extracts 16.6 fF on ``o1n`` and 12.2 fF on ``o1p``, because ``o1n`` runs further to the second pair. An estimate from the first stage's slope gives about 0.3 mV of dynamic offset from the imbalance, a share of the 3 mV offset limit. It was not simulated on its own. The offset bench on the extraction (``ext_offset_typ``, datasheet results) gives a sigma of 1.83 mV against 2.14 mV on the schematic, a difference within the sampling error of 30 samples, and the specification's offset row stays on the schematic.
 
 The planted fault ``tests/faults/pinv_switch_via_missing.patch`` leaves out the Via2 between M14 and the wire down to M13, and LVS reports ``pld`` open. Wire resistance, mismatch after extraction and antenna rules were not run.

@@ -23,30 +23,32 @@ A cascoded PMOS mirror copies five times the reference current into two cap_cmim
 
 ## Results
 
-Every figure below is on the schematic (transistors with estimated wire loads), since no block is drawn yet. The rows are the specification's, and the limits are those of `signoff/boot_osc.limits.toml`.
+The comparator is drawn in Magic, and every whole-oscillator figure is on transistors with its extraction (capacitance only); the other blocks are schematics with estimated wire loads. The source column says which. The rows are the specification's, and the limits are those of `signoff/boot_osc.limits.toml`.
 
 | row | limit | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C | source |
 |---|---|---|---|---|---|
-| frequency at code 8 | 47.5 to 52.5 MHz at tt, 40 to 62.5 MHz | 49.39 MHz | 45.01 MHz | 54.06 MHz | schematic, `osc` |
-| error at the best code | at most 1% | 0.48% (code 7) | 0.86% (code 2) | 0.12% (code 13) | schematic, `trim` |
-| largest trim step | at most 2% | 1.82% | 1.84% | 1.79% | schematic, `trim` |
-| drift over supply and temperature | at most 3% | 1.82% | 2.06% | 1.76% | schematic, `trim` |
-| comparator delay at 80 V/us, -40 to 105 C | at most 1.2 ns | 0.806 ns | 0.874 ns | 0.746 ns | schematic, `comparator` |
-| duty cycle | 47 to 53% | 50.43% | 50.64% | 50.37% | schematic, `osc` |
-| first edge after enable | at most 50 ns | 10.36 ns | 11.47 ns | 9.43 ns | schematic, `osc` |
-| worst cycle from the tenth on | at most 1% | 0.016% | 0.013% | 0.027% | schematic, `osc` |
+| frequency at code 8 | 47.5 to 52.5 MHz at tt, 40 to 62.5 MHz | 48.85 MHz | 44.60 MHz | 53.40 MHz | extracted, `osc` |
+| error at the best code | at most 1% | 0.64% (code 7) | 0.29% (code 2) | 0.49% (code 12) | extracted, `trim` |
+| largest trim step | at most 2% | 1.80% | 1.82% | 1.77% | extracted, `trim` |
+| drift over supply and temperature | at most 3% | 1.82% | 2.07% | 1.78% | extracted, `trim` |
+| comparator delay at 80 V/us, -40 to 105 C | at most 1.2 ns | 0.838 ns | 0.905 ns | 0.778 ns | extracted, `comparator` |
+| duty cycle | 47 to 53% | 50.43% | 50.63% | 50.36% | extracted, `osc` |
+| duty cycle, 16 mismatch samples (own row) | 47 to 53% | 50.27 to 50.59% | | | extracted, `duty_mismatch` |
+| first edge after enable | at most 50 ns | 10.48 ns | 11.58 ns | 9.54 ns | extracted, `osc` |
+| worst cycle from the tenth on | at most 1% | 0.016% | 0.011% | 0.027% | extracted, `osc` |
 | comparator offset sigma, 30 samples | at most 3 mV | 2.14 mV | | | schematic, `offset` |
-| supply current | at most 1.1 mA at tt | 0.981 mA | 0.943 mA | 1.014 mA | schematic, `osc` |
+| supply current | at most 1.1 mA at tt | 0.980 mA | 0.942 mA | 1.014 mA | extracted, `osc` |
 | model against transistors | at most 2% | not built | not built | not built | |
-| period jitter (stretch) | at most 5 ps rms | 10.3 ps | 9.96 ps | 10.9 ps | estimate from .noise, `jitter` |
+| period jitter (stretch) | at most 5 ps rms | 10.2 ps | 9.92 ps | 10.7 ps | extracted, estimate from .noise, `jitter` |
+| comparator area | | 1,147.7 um2 | | | layout |
 
-The figures come from `signoff sim signoff/boot_osc.toml BENCH --corner NAME`, one bench at one corner, run on the netlists of this revision; the datasheet (`doc/datasheet.rst`) names each run folder and gives the project's own rows. The period jitter misses its stretch goal, and the model, the calibration controller and the drawn comparator are not built yet. `signoff/pending` lists each of them.
+The figures come from `signoff sim signoff/boot_osc.toml BENCH --corner NAME`, one bench at one corner, run on the netlists of this revision, and the comparator's delay from `signoff sim signoff/comparator.toml comparator`; the datasheet names each run folder, compares the extracted figures with the schematic ones, gives the spare trim codes, the project's own rows and the crossings table. The period jitter misses its stretch goal, and the model and the calibration controller are not built yet. `signoff/pending` lists each of them.
 
-The project's own rows hold the disable sequence and recovery, and check that arming a comparator takes no charge from the bias.
+The project's own rows hold the disable sequence and recovery, the duty cycle under mismatch, and check that arming a comparator takes no charge from the bias. The comparator's own configuration, `signoff/comparator.toml`, runs its DRC, LVS, extraction and delay, and holds LU.b and the wide-metal spaces through `make layout-rules`.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice and the sign-off command `signoff`, which the project needs and does not contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout's Python module and the sign-off command `signoff`, which the project needs and does not contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Run the typical oscillator bench, which prints the frequency, duty cycle and supply current:
 
@@ -58,6 +60,8 @@ Run the tests, then `signoff run` on every configuration in `signoff/`, then pri
 
 `make check` took 19 minutes (1,117 s for the whole of `.ci/run`) on 8 cores in the CI run of this revision, whose sign-off run ended in SIGNOFF OPEN with only the pending rows failing. `.ci/run` installs the packages and runs the same steps.
 
+`make layout` draws the comparator in Magic into `build/gds/comparator.gds`, extracts it with `signoff extract` and merges its identical parallel fingers into `build/extracted/comparator_merged.spice`, which every whole-oscillator bench simulates. `make layout-rules` measures LU.b and the wide-metal spaces on that GDS and holds them to their limits. `make crossings` runs each block's shortest benches at the crossings of transistor and passive corners, outside CI, and writes `doc/crossings.rst`.
+
 Other targets: `make size` prints the comparator's sizing from the equations of Analysis and Design of Continuous-Time Comparator, sections 4 and 5, and `make stage-study` sweeps the preamplifier stage count in ngspice and redraws `doc/plots/stage_study.png`.
 
 ## Layout of the repository
@@ -65,10 +69,11 @@ Other targets: `make size` prints the comparator's sizing from the equations of 
 | path | contents |
 |---|---|
 | `cells/` | xschem leaf schematics and symbols: `bias_tree`, `timing_cap`, `comparator`, `phase_latch` |
+| `layout/` | Magic script of the drawn comparator, the EXTBlock step and the layout plot |
 | `spice/boot_osc.spice` | hand-written top level |
 | `benches/` | ngspice decks |
-| `bootosc/` | measurements, post scripts and the trim command bench |
-| `scripts/` | comparator sizing and stage study |
+| `bootosc/` | measurements, post scripts, the trim command bench, the netlist reduction and the layout rule script |
+| `scripts/` | comparator sizing, stage study and the crossings run |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
 | `tests/` | tests of the measurements and scripts; `tests/cases/` holds inputs that the project wrote |
