@@ -316,22 +316,22 @@ The project holds these rows of its own:
      - 0.00001%
      - extracted
      - ``ext_arming_NAME``
-   * - duty cycle at code 8 in every one of 16 fixed-seed mismatch samples
+   * - duty cycle at code 8 in every one of 8 fixed-seed mismatch samples
      - 47 to 53%
-     - 50.27 to 50.59% (sigma 0.095%)
+     - 50.27 to 50.52% (sigma 0.081%)
      - not sampled
      - not sampled
      - extracted
-     - ``ext_duty_mismatch_typ``
+     - ``ext_duty8_typ``
    * - frequency spread at code 8 over the same samples (printed only)
      - no limit
-     - sigma/mean 1.34%, 47.28 to 49.80 MHz
+     - sigma/mean 1.43%, 47.28 to 49.22 MHz
      - not sampled
      - not sampled
      - extracted
-     - ``ext_duty_mismatch_typ``
+     - ``ext_duty8_typ``
 
-In the disable runs the eight drops fall at 0.069, 0.194 and so on to 0.944 of a period at typical, and span 0.873 to 0.874 of a period at all three corners. The duty cycle under mismatch is set by the two comparators' offsets, the two timing capacitors and the two charging legs, and it stays within 0.6% of 50%. The frequency spread of 1.34% is the spread that the production trim removes.
+In the disable runs the eight drops fall at 0.069, 0.194 and so on to 0.944 of a period at typical, and span 0.873 to 0.874 of a period at all three corners. The duty cycle under mismatch is set by the two comparators' offsets, the two timing capacitors and the two charging legs, and it stays within 0.6% of 50%. The frequency spread of 1.43% is the spread that the production trim removes. The configuration samples 8 seeds to keep CI under 30 minutes; a run of 16 (``ext_duty_mismatch_typ``, the same first 8 seeds) gave 50.27 to 50.59% with a sigma of 0.095%, and a spread of 1.34%.
 
 The period jitter misses its stretch goal at every corner. The comparator contributes 3.3 ps of the 10.3 ps at typical (2.3 ps at ss and 5.1 ps at ff) and the noise of the charging current over a ramp 9.7 ps, most of it the reference diode and mirror copied five times. A low-pass of rppd and cap_cmim on the mirror gate would filter that noise. It was left out of this revision, because such a filter hides a slow frequency shift from every bench that measures only a few hundred ns.
 

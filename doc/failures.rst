@@ -48,6 +48,8 @@ Comparator
 
 **Extraction that needs its own output.** With ``extracted`` set to the merged netlist, ``signoff extract`` refused to run on a clean build, because the file that it names did not exist yet. ``make layout`` now runs ``signoff extract`` with ``-D extracted=`` (Magic's own netlist) and then writes the merged one from it.
 
+**Planted fault on the schematic alone.** The planted arming fault patched only the comparator's schematic. Once the boot oscillator simulated the drawn comparator, signoff refused the patched schematic, because the extraction no longer matched it, and the fault check failed in CI with no run. The patch now draws the same slip in the layout script as well, M22 and M23 right of the cell with their wires on Metal4, and builds the extraction. A first drawing put the load gate's via stack 0.4 um from the ``vbn`` stack, with their Metal4 pads 0.11 um apart, below the kit's Metal4 space, and Magic's extraction joined the two nets; the stack now stands 1 um from it.
+
 Phase latch and top level
 -------------------------
 

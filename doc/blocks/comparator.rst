@@ -440,4 +440,4 @@ The signoff command reports the delay row as met on the schematic and fails it, 
 
 The wiring of the two first-stage outputs is not equal: Magic extracts 16.6 fF on ``o1n`` and 12.2 fF on ``o1p``, because ``o1n`` runs further to the second pair. An estimate from the first stage's slope gives about 0.3 mV of dynamic offset from the imbalance, a share of the 3 mV offset limit. It was not simulated on its own. The offset bench on the extraction (``ext_offset_typ``, datasheet results) gives a sigma of 1.83 mV against 2.14 mV on the schematic, a difference within the sampling error of 30 samples, and the specification's offset row stays on the schematic.
 
-The planted fault ``tests/faults/pinv_switch_via_missing.patch`` leaves out the Via2 between M14 and the wire down to M13, and LVS reports ``pld`` open. Wire resistance, mismatch after extraction and antenna rules were not run.
+The planted fault ``tests/faults/pinv_switch_via_missing.patch`` leaves out the Via2 between M14 and the wire down to M13, and LVS reports ``pld`` open. The circuit fault of the boot oscillator's configuration, ``tests/faults/pinv_load_gate_switched.patch``, switches the PINV load's gate onto ``vbn`` through two added devices, M22 and M23, in the schematic and in this script alike, so that its extraction matches; the arming row catches it (8.40% at typical, against 0.2%, in a hand run of the patched copy). Wire resistance and antenna rules were not run.

@@ -33,7 +33,7 @@ The comparator is drawn in Magic, and every whole-oscillator figure is on transi
 | drift over supply and temperature | at most 3% | 1.82% | 2.07% | 1.78% | extracted, `trim` |
 | comparator delay at 80 V/us, -40 to 105 C | at most 1.2 ns | 0.838 ns | 0.905 ns | 0.778 ns | extracted, `comparator` |
 | duty cycle | 47 to 53% | 50.43% | 50.63% | 50.36% | extracted, `osc` |
-| duty cycle, 16 mismatch samples (own row) | 47 to 53% | 50.27 to 50.59% | | | extracted, `duty_mismatch` |
+| duty cycle, 8 mismatch samples (own row) | 47 to 53% | 50.27 to 50.52% | | | extracted, `duty_mismatch` |
 | first edge after enable | at most 50 ns | 10.48 ns | 11.58 ns | 9.54 ns | extracted, `osc` |
 | worst cycle from the tenth on | at most 1% | 0.016% | 0.011% | 0.027% | extracted, `osc` |
 | comparator offset sigma, 30 samples | at most 3 mV | 2.14 mV | | | schematic, `offset` |
