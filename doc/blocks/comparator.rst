@@ -351,7 +351,7 @@ Without ``--stage-log`` it runs ``comparator_stage`` itself for the back end of 
 
 .. image:: ../plots/stage_study.png
 
-With identical stages the optimum is one stage at both corners, and equation 30 agrees (n_opt = 0.77 with the unity frequency of a stage that drives its own copy). A stage that drives an equal stage reaches only 8.9 Grad/s, because the wide next pair dominates its load. The cell keeps two stages but tapers the second (12u/0.4u against 48u/0.25u), which lifts the first stage to 18.9 Grad/s and gives 0.812 ns, 0.10 ns behind a single stage of 240 uA. The taper was chosen over one stage for offset and noise. With one stage of gain 2.3, the D/S pair's 5 mV of offset would add 2.1 mV rather than 0.9 mV, for an estimated sigma of 2.45 mV (calculated from the kit's mismatch coefficients, not simulated). In the hand run ``build/runs/w2/noise_n1/noise_n1.sp`` the single stage alone gives 0.220 mV of noise, against 0.203 mV for the two stages of the cell.
+The table and the plot were made before the cell was drawn, with the back end copied from the schematic that still had its wire estimates; they were not run again. With identical stages the optimum is one stage at both corners, and equation 30 agrees (n_opt = 0.77 with the unity frequency of a stage that drives its own copy). A stage that drives an equal stage reaches only 8.9 Grad/s, because the wide next pair dominates its load. The cell keeps two stages but tapers the second (12u/0.4u against 48u/0.25u), which lifts the first stage to 18.9 Grad/s and gives 0.812 ns, 0.10 ns behind a single stage of 240 uA. The taper was chosen over one stage for offset and noise. With one stage of gain 2.3, the D/S pair's 5 mV of offset would add 2.1 mV rather than 0.9 mV, for an estimated sigma of 2.45 mV (calculated from the kit's mismatch coefficients, not simulated). In the hand run ``build/runs/w2/noise_n1/noise_n1.sp`` the single stage alone gives 0.220 mV of noise, against 0.203 mV for the two stages of the cell.
 
 Not run
 -------
