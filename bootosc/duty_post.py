@@ -14,7 +14,7 @@ def figures(folder, vdd):
     falls = measure.full_swing_edges(time, clk, vdd, rising=False)
     rises, falls = rises[rises > enable], falls[falls > enable]
 
-    # Skip the first cycles, so that the bias and reference have settled
+    # Take the last eight cycles and ask for three more before them, so that the bias and reference have settled
     needed = SETTLE_CYCLES + CYCLES + 1
     if len(rises) < needed:
         raise measure.MeasureError(f"{len(rises)} full-swing rising edges after enable, fewer than {needed}")

@@ -13,13 +13,13 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt
 SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
-class NetlistError(Exception):
-    pass
+class NetlistError(ValueError):
+    """A netlist or number that cannot be read."""
 
 
 def value(text):
     """SPICE number with an optional scale suffix."""
-    match = NUMBER.match(text)
+    match = NUMBER.match(text.strip())
     if not match:
         raise NetlistError(f"not a number: {text}")
     scale = SUFFIXES[match[2].lower()] if match[2] else 1.0

@@ -124,7 +124,7 @@ The first case below is from a review of the plan for the drawn comparator, the 
      - The rule script measures every space beside a wide line, wide or narrow, and holds the least margin to zero. The comparator has one wide line, the 0.6 um ``vdd`` rail on Metal2, with 3.690 um to spare.
      - ``make layout-rules``; the row ``wide_space_margin``
    * - L3
-     - The drawn first-stage outputs differ in wiring, 16.6 fF on ``o1n`` against 12.2 fF on ``o1p``, since ``o1n`` runs further to the second pair. Unequal loads delay one side of the first stage more than the other during the ramp.
+     - The drawn first-stage outputs differ in wiring, 16.6 fF on ``o1n`` against 12.2 fF on ``o1p`` (sums of the coupling capacitors on each net in ``build/extracted/comparator.spice`` of ``make layout``), since ``o1n`` runs further to the second pair. Unequal loads delay one side of the first stage more than the other during the ramp.
      - minor
      - None drawn. The imbalance is estimated at about 0.3 mV of dynamic offset from the first stage's slope, and both comparators carry the same imbalance, so it adds a common shift to both half-periods.
      - not simulated: the offset row is sampled on the schematic, and the duty row under mismatch (``duty_mismatch``) runs on the extraction

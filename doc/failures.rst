@@ -44,7 +44,7 @@ Comparator
 
 **First DRC of the logic row.** The first drawing of the logic row failed M2.b, M1.d and M2.d. A 0.20 um Metal2 riser between a Via2 pad and a gate contact pad left a notch, the drain pads of the 0.5 um devices were under the Metal1 area, and stacked Via1 and Via2 left Metal2 islands under the Metal2 area. The risers are now 0.26 um wide, the drain pads 0.29 by 0.33 um, and every stack sits on a Metal2 pad of at least the minimum area.
 
-**Fingers merged into one multi-finger device.** Magic lists each finger of the drawn comparator as a device, 82 in all with the dummies, and the whole-oscillator benches ran about 1.6 times slower than on the schematic. A first reduction merged the parallel fingers of each device into one with ng=N. The kit's model then treats them as one device with shared diffusion and recomputes its junctions, and the first pair's gate capacitance came to 38 fF against 56 fF for the separate fingers. ``bootosc/reduce_netlist.py`` now merges only identical fingers, with m=N, which the model multiplies exactly (mismatch too, since its sigma scales with m·W·L), and drops the dummies whose terminals are all on one net. The extraction falls from 82 to 36 devices and the delay at typical, 105 C stays 0.838 ns.
+**Fingers merged into one multi-finger device.** Magic lists each finger of the drawn comparator as a device, 82 in all with the dummies, and the whole-oscillator benches ran about 1.6 times slower than with the merged netlist below. A first reduction merged the parallel fingers of each device into one with ng=N. The kit's model then treats them as one device with shared diffusion and recomputes its junctions, and the first pair's gate capacitance came to 38 fF against 56 fF for the separate fingers. These three figures are from hand runs while drawing, which were not kept. ``bootosc/reduce_netlist.py`` now merges only identical fingers, with m=N, which the model multiplies exactly (mismatch too, since its sigma scales with m·W·L), and drops the dummies whose terminals are all on one net. The extraction falls from 82 to 36 devices (``make layout`` prints 40 fingers merged into 32 MOS devices and 6 dummies dropped, beside the 4 load resistors) and the delay at typical, 105 C stays 0.838 ns (``cmp_ext_typ_1p20V_27C``, comparator chapter).
 
 **Extraction that needs its own output.** With ``extracted`` set to the merged netlist, ``signoff extract`` refused to run on a clean build, because the file that it names did not exist yet. ``make layout`` now runs ``signoff extract`` with ``-D extracted=`` (Magic's own netlist) and then writes the merged one from it.
 
@@ -65,3 +65,5 @@ Whole oscillator
 **Operating point at ss, 1.08 V, -40 C.** With the latch's ``.ic``, every step of the operating-point search failed and the ``osc`` run stopped with 'timestep too small'. Without the ``.ic`` the operating point converged, but with ``clk`` at 0.53 V, a latch balanced in the loop through its own comparator. A 1 Gohm shunt on every node (``rshunt=1e9`` in the configuration's options) lets the ``.ic`` solve. It leaks at most 1.3 nA from any node, 0.0013% of the charging current.
 
 **Trim codes centred on the plan's comparator load.** The timing capacitor was centred with 150 fF for the comparator input, but the comparator loads the node with 53 fF, and the top level adds 20 fF of wire. The typical best code came out at 11 instead of 7 or 8 (``trim`` at typ_1p20V_27C), which would leave the fast corner out of range.
+
+**Crossings table lost at the end of its run.** The first ``make crossings`` ran every crossing and then stopped while writing the table, because signoff sim prints a swept figure as a range (``1.0137e-08..1.0137e-08``) and cuts long figure lines with "and N more", which the parser refused. The parser now reads both forms, and each crossing's log and exit code are kept, so ``scripts/crossings.py --from-logs`` writes the table again without running the crossings. The table in the datasheet was written that way from the logs of that run, with each exit code taken from the line that the run printed for it.

@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from bootosc.reduce_netlist import value as si_value  # noqa: E402
+
 CONFIG = "scripts/sizing.toml"
 NETLIST = ROOT / "build/netlist/comparator.spice"
 
@@ -31,7 +34,6 @@ FIGURES = (
 )
 
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 def parse_figures(text, wanted=FIGURES):
@@ -51,14 +53,6 @@ def parse_figures(text, wanted=FIGURES):
     if missing:
         raise ValueError("bench output lacks " + ", ".join(missing))
     return found
-
-
-def si_value(text):
-    """A SPICE number such as 12u or 0.13u."""
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(match[1]) * _SUFFIX.get(match[2], 1.0)
 
 
 def device_widths(netlist_text):

@@ -118,7 +118,7 @@ The bench cells (``en``, trim and clock tree buffers) run from their own source 
      - A first run to 60 ns measures the second rising ``clk`` edge after ``en`` rises and the period before it. The deck then sets the drops from them with ``alterparam`` and runs again from the same start: eight times ``en`` rises, stays high up to 1/16, 3/16 and so on to 15/16 of a period after the second rising edge, and falls for 40 ns. Each restart is the same as the first start, so the drops fall an eighth of a period apart at every corner and sample. The post script measures the phase of each drop in the waveform and fails if there are fewer than eight or they span less than 7/8 of a period, less 1%.
      - ``disable.txt`` with ``v(clk)``, ``v(en)``
    * - ``duty_mismatch``
-     - ``en`` rises at 5 ns, 280 ns in all, which holds 12 rising edges after enable at 45 MHz. The post script skips three cycles and takes the duty cycle and frequency over the next eight. It runs once for each fixed-seed mismatch sample, so the two comparators, timing capacitors and charging legs differ as on silicon.
+     - ``en`` rises at 5 ns, 280 ns in all, which holds 12 rising edges after enable at 45 MHz. The post script takes the duty cycle and frequency over the last eight cycles and fails with fewer than twelve full-swing rising edges after enable, so at least three cycles come before them. It runs once for each fixed-seed mismatch sample, so the two comparators, timing capacitors and charging legs differ as on silicon.
      - ``duty_mismatch.txt`` with ``v(clk)``, ``v(en)``
    * - ``recovery``
      - ``en`` high from the start, ``node_a`` and ``node_b`` start at 1 V by ``.ic``, with the latch in phase A (``.ic`` on ``q`` and ``qb``), then again in phase B. The second run uses ``alterparam`` and ``reset`` in the same session, 320 ns each.

@@ -361,7 +361,7 @@ Offset was sampled at typical only, on the schematic, and noise at typical and a
 Layout
 ------
 
-The comparator is drawn by ``layout/comparator.tcl``, a Magic script for this cell alone that paints every finger, tie and wire in one flat cell. ``make layout`` runs it in batch and then ``layout/extblock.py``, which adds the EXTBlock layer (111/0) that Magic leaves out over rppd resistors. The result is ``build/gds/comparator.gds``, 41.36 um wide and 27.75 um high as ``layout/plot_layout.py`` prints it, and 1147.7 um\ :sup:`2` in ``comparator.area_um2``.
+The comparator is drawn by ``layout/comparator.tcl``, a Magic script for this cell alone that paints every finger, tie and wire in one flat cell. ``make layout`` runs it in batch and then ``layout/extblock.py``, which adds the EXTBlock layer (111/0) that Magic leaves out over rppd resistors. The result is ``build/gds/comparator.gds``, 41.36 um wide and 27.75 um high as ``layout/plot_layout.py`` prints it, and 1147.7 um\ :sup:`2` in ``comparator.area_um2`` of the CI run's ``signoff run signoff/comparator.toml``.
 
 .. image:: ../plots/comparator_layout.png
 
@@ -432,7 +432,7 @@ Every NMOS column and the logic row are ringed by p+ ties on ``vss``, and the lo
      - 0.702 ns
      - ``cmp_sch_fast_1p32V_105C``
 
-The rows are ``delay_ns`` of ``signoff sim signoff/comparator.toml comparator --corner NAME --at temp=-40,27,105 -j 2 --out build/runs/main/RUN``, with ``--schematic`` for the schematic rows, which have no wire estimates. The extracted rows simulate Magic's extraction (capacitance only, 140.7 fF of wiring in ``comparator.wiring_fF``) with its identical parallel fingers merged by ``bootosc/reduce_netlist.py``, and ``vbn`` from the schematic of the bias tree. The unmerged extraction gave the same delays to 1 ps in an earlier run of the configuration, which also found no DRC error, matched 25 devices and 7 ports in LVS, and caught the planted fault; the CI run repeats those checks. Extraction adds 0.065 to 0.097 ns (10 to 12%), and the worst figure, 0.905 ns at ss, 1.08 V, 105 C, is within the 1.10 ns budget and the specification's 1.2 ns. The input capacitance ``cin_ff`` rises from 52 to 55 fF on the schematic to 64.4 to 65.2 fF after extraction, and the timing capacitor must count it.
+The rows are ``delay_ns`` of ``signoff sim signoff/comparator.toml comparator --corner NAME --at temp=-40,27,105 -j 2 --out build/runs/main/RUN``, with ``--schematic`` for the schematic rows, which have no wire estimates. The extracted rows simulate Magic's extraction (capacitance only, 140.7 fF of wiring in ``comparator.wiring_fF`` of the same CI run) with its identical parallel fingers merged by ``bootosc/reduce_netlist.py``, and ``vbn`` from the schematic of the bias tree. The unmerged extraction gave the same delays to 1 ps in an earlier run of the configuration, which also found no DRC error, matched 25 devices and 7 ports in LVS, and caught the planted fault; the CI run repeats those checks. Extraction adds 0.065 to 0.097 ns (10 to 12%), and the worst figure, 0.905 ns at ss, 1.08 V, 105 C, is within the 1.10 ns budget and the specification's 1.2 ns. The input capacitance ``cin_ff`` rises from 52 to 55 fF on the schematic to 64.4 to 65.2 fF after extraction, and the timing capacitor must count it.
 
 The signoff command reports the delay row as met on the schematic and fails it, because the bias tree that feeds ``vbn`` has no layout, and a configuration of kind analog cannot mark it as a bench fixture. The row is listed in ``signoff/pending`` with a 'tool:' reason, and the item ``comparator_delay/schematic`` of the same run still holds the figure to 1.2 ns.
 
@@ -440,4 +440,4 @@ The signoff command reports the delay row as met on the schematic and fails it, 
 
 The wiring of the two first-stage outputs is not equal: Magic extracts 16.6 fF on ``o1n`` and 12.2 fF on ``o1p``, because ``o1n`` runs further to the second pair. An estimate from the first stage's slope gives about 0.3 mV of dynamic offset from the imbalance, a share of the 3 mV offset limit. It was not simulated on its own. The offset bench on the extraction (``ext_offset_typ``, datasheet results) gives a sigma of 1.83 mV against 2.14 mV on the schematic, a difference within the sampling error of 30 samples, and the specification's offset row stays on the schematic.
 
-The planted fault ``tests/faults/pinv_switch_via_missing.patch`` leaves out the Via2 between M14 and the wire down to M13, and LVS reports ``pld`` open. The circuit fault of the boot oscillator's configuration, ``tests/faults/pinv_load_gate_switched.patch``, switches the PINV load's gate onto ``vbn`` through two added devices, M22 and M23, in the schematic and in this script alike, so that its extraction matches; the arming row catches it (8.40% at typical, against 0.2%, in a hand run of the patched copy). Wire resistance and antenna rules were not run.
+The planted fault ``tests/faults/pinv_switch_via_missing.patch`` leaves out the Via2 between M14 and the wire down to M13, and LVS reports ``pld`` open. The circuit fault of the boot oscillator's configuration, ``tests/faults/pinv_load_gate_switched.patch``, switches the PINV load's gate onto ``vbn`` through two added devices, M22 and M23, in the schematic and in this script alike, so that its extraction matches; the arming row catches it (8.40% at typical, against 0.2%, in ``signoff sim signoff/boot_osc.toml arming --corner typ_1p20V_27C -j 1`` on a patched copy, a hand run that was not kept; the CI run's fault check catches it too). Wire resistance and antenna rules were not run.
