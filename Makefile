@@ -9,7 +9,7 @@ CONFIG := signoff/boot_osc.toml
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout layout-rules test check osc size stage-study crossings signoff clean
+.PHONY: all netlist layout layout-rules test check osc size stage-study crossings datasheet-runs plots signoff clean
 
 all: netlist
 
@@ -79,6 +79,30 @@ stage-study: netlist
 # Run each block's shortest benches at the crossings of transistor and passive corners, outside CI
 crossings: netlist layout build/.deps
 	$(PYTHON) scripts/crossings.py --out build/runs/crossings --parallel 3 --jobs 2
+
+# Run the benches behind the datasheet's curves, outside CI
+RUNS := build/runs/main
+CORNERS := typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C
+
+datasheet-runs: netlist layout build/.deps
+	signoff sim $(CONFIG) temperature_sweep --corner typ_1p20V_27C -j 2 --out $(RUNS)/ext_temperature_sweep_typ
+	signoff sim signoff/comparator.toml comparator --corner $(CORNERS) --at temp=-40,-10,27,60,105 -j 2 --out $(RUNS)/cmp_temp_sweep
+	signoff sim $(CONFIG) iref_loss --corner typ_1p20V_27C -j 1 --out $(RUNS)/ext_iref_loss_typ
+	signoff sim $(CONFIG) calibration -j 1 --out $(RUNS)/ext_calibration
+	for corner in typ_1p20V_27C slow_1p08V_m40C fast_1p32V_105C; do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(RUNS)/ext_model_$$corner || exit 1; \
+	done
+
+# Redraw the datasheet's curves and print the error budget from those runs
+plots: build/.deps
+	$(PYTHON) scripts/plot_trim.py $(RUNS)/ext_trim_typ_1p20V_27C $(RUNS)/ext_trim_slow_1p08V_m40C $(RUNS)/ext_trim_fast_1p32V_105C
+	$(PYTHON) scripts/plot_datasheet.py temperature $(RUNS)/ext_temperature_sweep_typ
+	$(PYTHON) scripts/plot_datasheet.py delay $(RUNS)/cmp_temp_sweep
+	$(PYTHON) scripts/plot_datasheet.py calibration $(RUNS)/ext_calibration/spec/calibration/typ_1p20V_27C/calibration_trace.txt
+	$(PYTHON) scripts/error_budget.py $(RUNS)/ext_model_typ_1p20V_27C/spec/model/typ_1p20V_27C/model_parameters.txt \
+	  ss=$(RUNS)/ext_model_slow_1p08V_m40C/spec/model/slow_1p08V_m40C/model_parameters.txt \
+	  ff=$(RUNS)/ext_model_fast_1p32V_105C/spec/model/fast_1p32V_105C/model_parameters.txt \
+	  --temperatures $(RUNS)/ext_calibration/spec/calibration/typ_1p20V_27C/model_parameters.txt
 
 signoff: netlist
 	signoff run $(CONFIG)

@@ -1,14 +1,16 @@
 Boot oscillator datasheet
 =========================
 
-The boot oscillator is a 50 MHz two-capacitor relaxation oscillator in IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply and -40 to 105 C. It is the fail-safe and boot clock of an application processor. You trim it once in production at 1.2 V and 27 C with a 4-bit code, and it then holds its frequency within 3% over supply and temperature.
+The boot oscillator is a 50 MHz two-capacitor relaxation oscillator in IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply and -40 to 105 C. It is the fail-safe and boot clock of an application processor. A calibration controller searches the 4-bit trim code once after power-on against a 32.768 kHz reference and then tracks it, so the clock stays within 1% of 50 MHz at lock and within 3% over supply and temperature. The same code can instead be set once in production at 1.2 V and 27 C.
 
 A cascoded PMOS mirror copies five times the 20 uA reference current into two timing nodes. While one node charges, the other is held at ground by its reset switch. When the charging node passes the 0.70 V reference, its comparator sets a NAND latch of kit cells, which swaps the two nodes. Each half-period is the ramp time C·(0.70 V - V0)/I plus the loop delay from the crossing to the reset switch. The comparators are continuous-time chains after Analysis and Design of Continuous-Time Comparator (T. Miki, IEICE Transactions on Electronics, 2021), sections 3 to 5. Two NMOS preamplifier stages with rppd loads amplify the slope of the ramp, so the extracted comparator takes about 0.79 ns of the 10 ns half-period at typical and moves by less than 0.09 ns from -40 to 105 C.
 
-The comparator is drawn, and every figure of the whole oscillator is on transistors with its extraction (capacitance only), the other blocks on their schematics with estimated wire loads. Each row says where its figure comes from: ``extracted`` for that, ``schematic`` where every block is a schematic. The model and the calibration controller are not built yet.
+The comparator is drawn, and every figure of the whole oscillator is on transistors with its extraction (capacitance only), the other blocks on their schematics with estimated wire loads. Each row says where its figure comes from: ``extracted`` for that, ``schematic`` where every block is a schematic, and ``model`` for the real-number SystemVerilog model, whose parameters come from block benches on the same netlists at the same corner.
 
 Ports
 -----
+
+The oscillator:
 
 .. list-table::
    :header-rows: 1
@@ -42,17 +44,58 @@ Ports
      - CMOS
      - 50 MHz clock, high in phase A
 
+The calibration controller (``rtl/calibration.sv``), clocked by the oscillator's own ``clk``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``
+     - input
+     - the oscillator's ``clk``
+   * - ``rst_n``
+     - input
+     - power-on reset, active low, asserted asynchronously and released through two flip-flops
+   * - ``en``
+     - input
+     - the oscillator's enable; low clears the enable synchroniser at once, without ``clk``
+   * - ``ref_clk``
+     - input
+     - 32.768 kHz reference, asynchronous to ``clk``, through two flip-flops
+   * - ``trim[3:0]``
+     - output
+     - code to the oscillator's ``trim3`` to ``trim0``, 8 out of reset
+   * - ``locked``
+     - output
+     - high once the search and its neighbour check are done
+
 Operation
 ---------
 
 With ``en`` low both timing nodes are held at ground and the latch rests in phase B with ``clk`` low. The bias tree stays powered, so enable is a release and not a start-up. When ``en`` rises, node b charges, and the first rising ``clk`` edge comes about 10 ns later. A falling ``en`` acts only in phase B, so ``clk`` always finishes its high phase and never gives a runt pulse. If both comparators ever assert together, both nodes are reset and the oscillator restarts from there.
 
-You choose the trim code at 1.2 V and 27 C as the code whose frequency is nearest 50 MHz. The trim code is static. Changing it while the oscillator runs disturbs one period.
+Calibration after power-on
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Assert ``rst_n`` once at power-on and enable the oscillator. The controller counts ``clk`` cycles over windows of four ``ref_clk`` periods (122 us, 6,104 cycles at 50 MHz, one count is 0.016%). It starts from code 8 and decides one bit per window, from bit 3 down, keeping a bit while the count with it set is above 6,104, because more code gives a lower frequency. It then measures the neighbouring code, keeps whichever count is nearer 6,104, and raises ``locked``. The two counts of that check give the local trim step. The first reference edge after reset or enable only opens the next window, so the first lock comes 654 us after the release of ``rst_n`` at every corner (runs ``ext_model_NAME`` and ``ext_calibration``).
+
+After lock the controller keeps counting. When a window's count is off by more than half the local step plus two counts, the code moves by one toward 6,104, and it saturates at 0 and 15. Every code change happens at a rising ``clk`` edge, when the node that the edge releases starts its ramp, so a move disturbs one half-period by at most one step.
+
+The controller is reset at power-on only, and it holds its code across every disable because its flip-flops stop with ``clk``. A window that spans a disable is discarded. Each enable after lock therefore starts at the locked code, and the start-up rows hold there too (rows ``startup_first_edge_held`` and ``startup_settling_held`` below, at code 2).
+
+Without the controller you can drive ``trim3`` to ``trim0`` from pins or fuses with the code whose frequency is nearest 50 MHz at 1.2 V and 27 C. Changing the code while the oscillator runs disturbs one period.
+
+Loss of the reference current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+If the 20 uA into ``iref`` stops, the pin's own capacitance discharges through the bench source's 10 Mohm, and the charging current falls slowly with it. ``clk`` keeps running with full-swing edges, but its period stretches from 20.5 ns to 32 ns within 100 ns and to 645 ns after about 2.5 us. The last edge came 2.69 us after the loss, and ``clk`` then rested high. When the current returns, the first rising edge follows after 172 ns, a few periods run up to 19% fast (17.2 ns) while the bias tree and the comparator tails settle, and every period is within 1% of the final one 352 ns after the return (``iref_loss`` bench, 3 us loss at typical, run ``ext_iref_loss_typ``). The controller was not simulated with this loss. By its design a tracking controller reads a slow window while the current is lost and lowers the code by one step a window, then raises it again once the clock has returned.
 
 Results
 -------
 
-The table gives each row of the specification at the three sign-off corners. The process corners carry their passive corners (wcs at ss, bcs at ff). The runs are ``signoff sim signoff/boot_osc.toml BENCH --corner NAME -j 1 --out build/runs/main/RUN``, one bench at one corner, made on the netlists of this revision; the last column names RUN, with NAME for the corner. ``make layout`` made the comparator's extraction that they simulate.
+The table gives each row of the specification at the three sign-off corners. The process corners carry their passive corners (wcs at ss, bcs at ff). The runs are ``signoff sim signoff/boot_osc.toml BENCH --corner NAME -j 1 --out build/runs/main/RUN``, one bench at one corner, made on the netlists of this revision; the last column names RUN, with NAME for the corner. ``make layout`` made the comparator's extraction that they simulate, and ``make datasheet-runs`` repeats the runs behind the curves, the model and the calibration.
 
 .. list-table::
    :header-rows: 1
@@ -134,13 +177,13 @@ The table gives each row of the specification at the three sign-off corners. The
      - 1.014 mA
      - extracted
      - ``ext_osc_NAME``
-   * - model against transistors
+   * - model against transistors, frequency at code 8
      - at most 2%
-     - not built
-     - not built
-     - not built
-     -
-     -
+     - 0.143%
+     - 0.174%
+     - 0.132%
+     - model and extracted
+     - ``ext_model_NAME``
    * - period jitter, estimate from .noise (stretch)
      - at most 5 ps rms
      - 10.2 ps
@@ -154,6 +197,18 @@ The offset row is the specification's, on the schematic (``--schematic``). ``sig
 .. figure:: plots/trim.png
 
    Frequency against trim code at 1.2 V and 27 C at the three process corners on the extracted comparator, drawn by ``scripts/plot_trim.py`` from the runs ``ext_trim_NAME``.
+
+.. figure:: plots/frequency_temperature.png
+
+   Frequency against temperature at 1.08, 1.2 and 1.32 V at code 7, the typical corner's best code, on the extracted comparator, with the specification's 3% about the 1.2 V, 27 C frequency. The ``temperature_sweep`` bench made it (run ``ext_temperature_sweep_typ``), and ``scripts/plot_datasheet.py`` drew it. The widest point is 1.08 V and 105 C at -1.82%.
+
+.. figure:: plots/comparator_delay.png
+
+   Comparator delay for an 80 V/us ramp against temperature at the three corners, on the extraction (``signoff sim signoff/comparator.toml comparator --at temp=-40,-10,27,60,105``, run ``cmp_temp_sweep``), from 0.692 ns (ff, -40 C) to 0.905 ns (ss, 105 C).
+
+.. figure:: plots/calibration.png
+
+   The calibration controller on the model at the typical corner: search and neighbour check at -40 C, then a warm-up to 105 C and back, with one move each way (``calibration`` bench, case ``warm_up``, run ``ext_calibration``). The frequency is the mean of the last 128 periods, sampled every 10 us.
 
 Schematic and extracted
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -278,7 +333,7 @@ The trim search at 1.2 V and 27 C keeps these codes spare beyond the best code, 
      - 9
      - ``crossings/fs_1p20V_27C``
 
-At least two codes stay spare at the low end (ss with wcs passives) and three at the high end (ff with bcs passives), so C0 was not re-centred after extraction. The calibration controller, not built yet, saturates the code at 0 and 15.
+At least two codes stay spare at the low end (ss with wcs passives) and three at the high end (ff with bcs passives), so C0 was not re-centred after extraction. The calibration controller saturates the code at 0 and 15. At the slow corner's own 1.08 V and -40 C the controller locks to code 1 on the model (``ext_model_slow_1p08V_m40C``), one code above the end of the range.
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
@@ -323,6 +378,34 @@ The project holds these rows of its own:
      - not sampled
      - extracted
      - ``ext_duty8_typ``
+   * - first full-swing edge after enable at code 2, held from an earlier lock
+     - at most 50 ns
+     - 9.50 ns
+     - 10.51 ns
+     - 8.66 ns
+     - extracted
+     - ``ext_osc_held_NAME``
+   * - worst cycle from the tenth on at code 2, held from an earlier lock
+     - at most 1%
+     - 0.016%
+     - 0.012%
+     - 0.025%
+     - extracted
+     - ``ext_osc_held_NAME``
+   * - charging current of leg a, and of leg b, into 0.35 V
+     - 95 to 105 uA
+     - 99.61 uA, 99.61 uA
+     - 99.60 uA, 99.60 uA
+     - 99.56 uA, 99.56 uA
+     - schematic (bias tree)
+     - ``ext_bias_tree_NAME``
+   * - calibration error from 50 MHz after lock, controller on the model with the corner's parameters
+     - at most 1%
+     - 0.757% (code 6)
+     - 0.071% (code 1)
+     - 0.528% (code 12)
+     - model
+     - ``ext_model_NAME``
    * - frequency spread at code 8 over the same samples (printed only)
      - no limit
      - sigma/mean 1.43%, 47.28 to 49.22 MHz
@@ -332,6 +415,120 @@ The project holds these rows of its own:
      - ``ext_duty8_typ``
 
 In the disable runs the eight drops fall at 0.069, 0.194 and so on to 0.944 of a period at typical, and span 0.873 to 0.874 of a period at all three corners. The duty cycle under mismatch is set by the two comparators' offsets, the two timing capacitors and the two charging legs, and it stays within 0.6% of 50%. The frequency spread of 1.43% is the spread that the production trim removes. The configuration samples 8 seeds to keep CI under 30 minutes; a run of 16 (``ext_duty_mismatch_typ``, the same first 8 seeds) gave 50.27 to 50.59% with a sigma of 0.095%, and a spread of 1.34%.
+
+Calibration controller
+~~~~~~~~~~~~~~~~~~~~~~
+
+The controller's self-checking testbench (``benches/calibration_tb.sv``) runs the controller around the real-number model in Icarus. The ``calibration`` command simulates the block benches itself at the typical corner at -40, 27 and 105 C, writes the model's parameter file, and runs the testbench and the reset test. Run ``ext_calibration``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What it checks
+     - Result
+   * - ``lock_typical``
+     - lock within 1% of 50 MHz at 27 C, every period after lock within 3%
+     - pass: code 6, 0.757%, 654.2 us after reset
+   * - ``warm_up``
+     - lock at -40 C, warm to 105 C over 40 windows and cool back; every period within 3%, each move one code toward the target and followed by a window within half the step plus the count error, and the code within 1% at both ends
+     - pass: lock at code 7 (-0.396%), move to 6 at 31.6 C (-0.845% before, +0.698% after, step 1.590%), 105 C at +0.041%, move back to 7 at 8.1 C (+0.855% before, -0.740% after), -40 C at -0.404%; worst period 0.863% from 50 MHz
+   * - ``disable_mid_window``
+     - a disable in the middle of a window changes no code, and the window is discarded
+     - pass: lock at code 6 after 776.2 us
+   * - ``reset_reference_levels``
+     - resets with ``ref_clk`` high and low both lock, to the same code
+     - pass: code 6 after 669.4 and 654.2 us
+   * - ``hold_across_disable``
+     - the code is unchanged across a disable after lock
+     - pass
+   * - ``code_at_rising_edge``
+     - every code change falls on a rising ``clk`` edge
+     - pass: 23 changes
+   * - reset test (``benches/calibration_reset_tb.sv``)
+     - no unknown output after reset, with ``clk`` stopped, after release and through the first windows
+     - pass: 52,306 samples, 0 unknown
+
+The model runs code 6 at 50.38 MHz (+0.76%) and code 7 at 49.59 MHz (-0.82%) at typical, so the controller keeps 6. On the transistors code 6 runs at 50.48 MHz (+0.97%) and code 7 at 49.68 MHz (-0.64%) (``ext_trim_typ_1p20V_27C``), so the model's error of about 0.18% at these codes tips the choice between two codes that both lie within 1%.
+
+The controller is hardened by the kit's stock OpenROAD flow (``flow/calibration_flow.py``, the ``calibration_flow`` bench) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, a 15 ns clock (66.7 MHz, above the 62.5 MHz that the fast corner reaches at code 0) and a derate of 0.95 early and 1.05 late. Run ``build/runs/flow/sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow
+     - Fast
+   * - worst setup slack
+     - at least 0 ns
+     - 6.482 ns
+     - 7.243 ns
+   * - worst hold slack
+     - at least 0 ns
+     - 0.219 ns
+     - 0.064 ns
+   * - detailed route violations
+     - 0
+     - 0
+     -
+   * - electrical violations (slew, capacitance, fanout)
+     -
+     - 0
+     -
+   * - cells, fill aside, and their area
+     -
+     - 881, 10,523.5 um2
+     -
+   * - die
+     -
+     - 36,513.5 um2 (about 191 um square, 40% utilisation)
+     -
+
+Both corners read the flow's one nominal RC extraction, because the platform has one set of RC values.
+
+Model
+~~~~~
+
+``rtl/boot_osc_model.sv`` makes each half-period C(code)·(V_th - V_0)/I + t_loop and interpolates its parameter sets linearly in temperature. The ``model`` bench measures the parameters at the corner on the netlists that the whole oscillator simulates, runs the model in Icarus, and compares rising edges 6 to 11 with a 300 ns whole-oscillator run at code 8. I is one charging leg into 0.35 V. V_th is 0.70 V plus the comparator's systematic offset (a DC sweep) and the reference ripple at the crossing. C(code) and V_0 come from a node bench that is the top level with the latch's ``cmp_b`` input cut, so the node carries the cascode's drain, the comparator's input, the wire load and the reset switch. V_0 is the straight line through the ramp from 0.10 to 0.60 V, taken back to the release. C(code) is I·t_ramp/(V_th - V_0), with t_ramp from the release to the crossing of V_th, and t_loop runs from that crossing to the release of the other node. C is measured at codes 0, 1, 2, 4 and 8 and added up for the other codes; a run of all 16 codes outside CI gave the same within 0.007%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, -40 C
+     - ff, 1.32 V, 105 C
+   * - I
+     - 99.61 uA
+     - 99.60 uA
+     - 99.56 uA
+   * - V_th (offset, ripple)
+     - 700.56 mV (-1.31, +1.87 mV)
+     - 701.24 mV (-0.46, +1.70 mV)
+     - 698.73 mV (-3.35, +2.07 mV)
+   * - V_0
+     - 8.44 mV
+     - 8.63 mV
+     - 9.46 mV
+   * - C at codes 0, 8, 15
+     - 1.135, 1.319, 1.480 pF
+     - 1.229, 1.432, 1.609 pF
+     - 1.040, 1.207, 1.352 pF
+   * - t_ramp at code 8
+     - 9.165 ns
+     - 9.959 ns
+     - 8.353 ns
+   * - t_loop
+     - 1.082 ns
+     - 1.270 ns
+     - 1.020 ns
+   * - frequency at code 8, model and transistors
+     - 48.794, 48.864 MHz
+     - 44.529, 44.607 MHz
+     - 53.348, 53.418 MHz
+
+The runs are ``ext_model_NAME``.
 
 The period jitter misses its stretch goal at every corner. The comparator contributes 3.3 ps of the 10.3 ps at typical (2.3 ps at ss and 5.1 ps at ff) and the noise of the charging current over a ramp 9.7 ps, most of it the reference diode and mirror copied five times. A low-pass of rppd and cap_cmim on the mirror gate would filter that noise. It was left out of this revision, because such a filter hides a slow frequency shift from every bench that measures only a few hundred ns.
 
@@ -370,7 +567,50 @@ The drift at a fixed code is the signed sum of three terms. The table gives the 
      - 1.82% (tt), 2.07% (ss), 1.78% (ff), extracted
      - ``ext_trim_NAME``
 
-The charge and threshold terms are from the schematic runs named in the block chapters. The largest deviation comes at 1.08 V and 105 C at every corner, where the frequency is 1.8 to 2.1% low, because the loop delay rises as the supply falls and the temperature rises. At 1.32 V and -40 C the frequency is 1.3 to 1.6% high.
+The charge and threshold terms are from the schematic runs named in the block chapters.
+
+The model's parameters split the same error into its three terms. Each term below swaps only its own parameters (I and C for charge, V_th and V_0 for threshold, t_loop for delay) into the reference set, and the cross term is what the three leave over. Process is at code 8 against the typical corner (runs ``ext_model_NAME``), and temperature is the typical corner at 1.2 V against 27 C (the parameter sets of ``ext_calibration``), both printed by ``make plots`` through ``scripts/error_budget.py``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Charge
+     - Threshold
+     - Delay
+     - Cross
+     - Total, model
+     - Total, transistors
+   * - ss, 1.08 V, -40 C, wcs passives
+     - -7.13%
+     - -0.07%
+     - -1.80%
+     - +0.25%
+     - -8.74%
+     - -8.71% (``ext_model_NAME``)
+   * - ff, 1.32 V, 105 C, bcs passives
+     - +8.22%
+     - +0.37%
+     - +0.61%
+     - +0.14%
+     - +9.33%
+     - +9.32%
+   * - tt, 1.2 V, -40 C
+     - +0.02%
+     - -0.07%
+     - +0.47%
+     - 0.00%
+     - +0.42%
+     -
+   * - tt, 1.2 V, 105 C
+     - -0.09%
+     - +0.18%
+     - -0.77%
+     - 0.00%
+     - -0.68%
+     -
+
+Across process the charge term dominates, because cap_cmim moves by about 10% between its corners, and the trim or the calibration removes it. Over temperature the delay term dominates, as the budget expects, at 0.77% of the 1.8% that the budget allows it. The largest deviation comes at 1.08 V and 105 C at every corner, where the frequency is 1.8 to 2.1% low, because the loop delay rises as the supply falls and the temperature rises. At 1.32 V and -40 C the frequency is 1.3 to 1.6% high.
 
 Supply current
 --------------
@@ -380,7 +620,34 @@ At 1.2 V and 27 C the oscillator draws 0.980 mA from ``vdd`` (``ext_osc_typ_1p20
 Area
 ----
 
-The drawn comparator is 41.36 um by 27.75 um, 1,147.7 um2 (``comparator.area_um2`` of ``signoff run signoff/comparator.toml``), so the two comparators take about 2,300 um2. The other blocks are not drawn. The cap_cmim plates alone take about 2,940 um2: 576 um2 of main plate and 228 um2 of trim units for each timing node, and 1,332 um2 for the 2 pF reference decoupling.
+The drawn comparator is 41.36 um by 27.75 um, 1,147.7 um2 (``comparator.area_um2`` of ``signoff run signoff/comparator.toml``). The other analog blocks are not drawn, so the whole IP's area is an estimate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Basis
+   * - two comparators
+     - 2,295 um2
+     - drawn
+   * - cap_cmim plates
+     - 2,940 um2
+     - 576 um2 of main plate and 228 um2 of trim units for each timing node, 1,332 um2 for the 2 pF reference decoupling; plate area only
+   * - bias tree
+     - about 3,400 um2
+     - 2,274 um2 of gate area in its schematic, times 1.5 for diffusion and wiring
+   * - phase latch, trim switches, reset switches
+     - about 300 um2
+     - 16 kit cells and six small NMOS devices a node
+   * - calibration controller
+     - about 15,000 um2
+     - 10,523.5 um2 of cells from the flow (run ``build/runs/flow/sim``) at 70% utilisation; the flow's own die at 40% is 36,513.5 um2
+   * - whole IP
+     - about 24,000 um2
+     - sum, before the top level's wiring
+
+The calibration controller is the largest part, since its 881 cells include 66 flip-flops, a 13-bit counter and three 13-bit subtractors.
 
 .. figure:: plots/comparator_layout.png
 
@@ -430,10 +697,34 @@ Crossings
 
 .. include:: crossings.rst
 
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project and rebuilds, and each must fail its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``pinv_load_gate_switched``
+     - the PINV load's gate is switched onto ``vbn`` to arm the comparator, in the schematic and the drawing
+     - ``arming_current_shift`` (8.40% against 0.2%, hand run)
+   * - ``mirror_leg_a_short_finger``
+     - leg a's output mirror is drawn with four units of the reference device instead of five
+     - ``charging_current_a`` (80.05 uA against 95 uA, hand run of the ``bias_tree`` bench on a patched copy); the model's I falls with it, which was not run
+   * - ``pinv_switch_via_missing``
+     - a Via2 of the PINV switch is left out of the drawn comparator
+     - LVS of the comparator's configuration
+   * - ``calibration_window_one_edge_late``
+     - the controller's window closes one reference edge late, so every count reads about 25% high
+     - ``calibration_bench`` (13 failed checks, lock at code 15, 11.5% from 50 MHz)
+
 What was not run
 ----------------
 
-The real-number model, the calibration controller and the planted faults that need them do not exist yet. The offset was sampled at the typical corner only, as the specification's row asks, and the duty cycle under mismatch at the typical corner only. The bias tree, the timing capacitors, the phase latch and the top level are not drawn, so their wiring is the estimated wire loads. The extraction of the comparator is of capacitance only; wire resistance was not extracted.
+The offset was sampled at the typical corner only, as the specification's row asks, and the duty cycle under mismatch at the typical corner only. The bias tree, the timing capacitors, the phase latch and the top level are not drawn, so their wiring is the estimated wire loads. The extraction of the comparator is of capacitance only, and wire resistance was not extracted. The calibration controller was run on the model only, never around the transistors, and its lock at the slow and fast corners was run at each corner's own supply and temperature alone. The warm-up runs at the typical corner only. The controller was not simulated through a loss of the reference current. Its routed netlist was not simulated, and the flow's LVS was not run (it fails as installed); the flow's own checks and the timing at two corners are its only sign-off. The model's parameters for another code than 8 assume the loop delay and V_0 of code 8.
 
 Block chapters
 --------------

@@ -33,8 +33,8 @@ First review
    * - R4
      - A successive approximation that keeps a bit while the count is at or above target ends one code off, 1.37% at typical where the neighbour gives 0.29%.
      - serious
-     - After the last bit the controller measures the neighbouring code and keeps the nearer count, over at least 2000 clk cycles.
-     - not built yet: the calibration controller and its bench are listed in ``signoff/pending``
+     - After the last bit the controller measures the neighbouring code and keeps the nearer count, over windows of four reference periods (6,104 clk cycles at 50 MHz).
+     - ``calibration`` (case ``lock_typical``), and the lock at the slow and fast corners inside ``model``
    * - R5
      - An asynchronous disable right after a rising edge cut the high phase to any width.
      - serious
@@ -63,8 +63,8 @@ First review
    * - R10
      - The model took V0 from benches that never see the reset switch.
      - minor
-     - V0 comes from the ``timing_cap`` bench.
-     - not built yet: the model is listed in ``signoff/pending``
+     - V0 comes from the model's node bench, which releases the node with the reset switch and its drivers (see T1).
+     - ``model`` at every corner
    * - R11
      - The ramp is 9.1 ns at 76 V/us, not 80 V/us, and non-cap_cmim capacitance cannot stay under 5%.
      - minor
@@ -91,13 +91,13 @@ Second review
    * - S2
      - A calibration made at -40 C and held while the chip warms to 105 C lets the delay term alone move the frequency by up to 3.6%.
      - serious
-     - The calibration controller must keep counting after start-up and move the code by one step when the error passes half a step. Its bench must calibrate cold and then warm the model to 105 C.
-     - not built yet: listed in ``signoff/pending`` with the calibration controller
+     - The calibration controller keeps counting after start-up and moves the code by one step when the error passes half the local step plus two counts. Its bench calibrates cold and then warms the model to 105 C and cools it back.
+     - ``calibration`` (case ``warm_up``)
 
 Third review
 ------------
 
-The first case below is from a review of the plan for the drawn comparator, the model and the calibration controller, made with the figures of the schematic. The others were found while drawing and extracting the comparator and in the crossings run. The review's cases on the model and the calibration controller enter this table with the parts that they concern, which are not built yet.
+The T cases below are from a review of the plan for the drawn comparator, the model and the calibration controller, made with the figures of the schematic. The L cases were found while drawing and extracting the comparator and in the crossings run.
 
 .. list-table::
    :header-rows: 1
@@ -108,11 +108,36 @@ The first case below is from a review of the plan for the drawn comparator, the 
      - Severity
      - Fix
      - Covered by
+   * - T1
+     - The model's parameters came from benches that lack the oscillator's own loads. The timing capacitor bench lacked the 20 fF of wire and the charging cascode's drain, a comparator bench apart from the oscillator would keep the schematic comparator, a loop delay taken to the reset edge misses a gate, and the reference ripple and offset were counted twice. Together these miss the 2% agreement row at every corner.
+     - serious
+     - Every parameter comes from a bench in the models configuration on the netlists that the whole oscillator simulates. C and V0 come from a node bench wired like the top level, with one bias tree leg, the timing capacitor, the comparator's input, the wire load and the reset switch with its drivers. The loop delay runs from the crossing to the other node's release, and the ripple and offset enter V_th only.
+     - ``model_agreement`` at every corner: 0.143% (tt), 0.174% (ss), 0.132% (ff) (runs ``model/NAME``)
+   * - T2
+     - A calibration that searched from code 8 on every enable missed the tenth-cycle row on every start, since a window lasts thousands of cycles and code 8 is 8 to 10% off at the fast and slow corners.
+     - serious
+     - The controller is reset at power-on only, searches once, and holds its code across every later disable. The datasheet gives the lock time after power-on.
+     - the project's rows ``startup_first_edge_held`` and ``startup_settling_held`` at code 2 held (runs ``ext_osc_held_NAME``: first edge 9.50, 10.51 and 8.66 ns, worst cycle from the tenth 0.018, 0.014 and 0.028%), and ``calibration`` (case ``hold_across_disable``)
+   * - T3
+     - A tracking band of 1.08% was wider than the 1% trim row, so a corner that locks at -0.78% could move one step when warm and rest at +1.04% when cooled back.
+     - minor
+     - The code moves when the error of a window passes half the local step, taken from the counts of the neighbour check, plus two counts.
+     - ``calibration`` (case ``warm_up``, which locks at -40 C, warms to 105 C and cools back to -40 C)
+   * - T4
+     - A window that spans a disable reads short and gives a false step, and an edge detector whose history flop starts at 0 while the reference is high shortens the first window.
+     - minor
+     - The history flop loads the synchronised level until the synchroniser has filled. The enable synchroniser is cleared by ``en`` itself, so a window that spans a disable is discarded when ``clk`` returns, and the first reference edge after reset or enable only arms the next window.
+     - ``calibration`` (cases ``disable_mid_window`` and ``reset_reference_levels``)
    * - T5
      - Extraction lowers every code by one or two steps, since the extracted input wiring adds capacitance to ``node_a`` and ``node_b`` and the slower comparator adds loop delay. A corner that kept two codes spare on the schematic could keep none, and a code that wraps falls below 40 MHz.
      - minor
-     - C0 is re-centred wherever a corner or crossing keeps less than one code spare at either end at 1.2 V, 27 C. On the extracted comparator code 8 fell by 0.9 to 1.2% at the three corners (``ext_osc_NAME`` against the schematic runs ``osc2_NAME``) and the fewest spare codes are 2 below (ss with wcs passives) and 3 above (ff with bcs passives), so C0 stays. The code saturates at 0 and 15 in the calibration controller, which is not built yet.
+     - C0 is re-centred wherever a corner or crossing keeps less than one code spare at either end at 1.2 V, 27 C. On the extracted comparator code 8 fell by 0.9 to 1.2% at the three corners (``ext_osc_NAME`` against the schematic runs ``osc2_NAME``) and the fewest spare codes are 2 below (ss with wcs passives) and 3 above (ff with bcs passives), so C0 stays. The code saturates at 0 and 15 in the calibration controller.
      - ``trim`` at the three corners on the extracted comparator (runs ``ext_trim_NAME``), and the trim search at the four 27 C crossings of ``make crossings``
+   * - T6
+     - The calibration bench had no legitimate source for parameters over temperature, and interpolating across process moves code 8 by about 20%.
+     - minor
+     - The calibration command simulates the blocks itself at the typical corner at -40, 27 and 105 C, and the lock at the slow and fast corners runs inside the model command with that corner's parameters.
+     - ``calibration`` and ``model``
    * - L1
      - The kit's LU.b check flags only N+ that has no substrate tie within 20 um at all, so it does not give the distance, and a region whose far end is out of reach of the nearest tie can pass.
      - minor

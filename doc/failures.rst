@@ -67,3 +67,15 @@ Whole oscillator
 **Trim codes centred on the plan's comparator load.** The timing capacitor was centred with 150 fF for the comparator input, but the comparator loads the node with 53 fF, and the top level adds 20 fF of wire. The typical best code came out at 11 instead of 7 or 8 (``trim`` at typ_1p20V_27C), which would leave the fast corner out of range.
 
 **Crossings table lost at the end of its run.** The first ``make crossings`` ran every crossing and then stopped while writing the table, because signoff sim prints a swept figure as a range (``1.0137e-08..1.0137e-08``) and cuts long figure lines with "and N more", which the parser refused. The parser now reads both forms, and each crossing's log and exit code are kept, so ``scripts/crossings.py --from-logs`` writes the table again without running the crossings. The table in the datasheet was written that way from the logs of that run, with each exit code taken from the line that the run printed for it.
+
+Model
+-----
+
+**Other node started near its peak.** The model's node bench first held the other node at 0.73 V before its reset, so that it would be reset from near its peak. The model then ran fast by 0.470% (tt), 0.548% (ss) and 0.433% (ff) against the whole oscillator, inside the 2% row but with a clear bias. Saving inner nodes of both runs at typical showed that the cascode gate ``vcas``, which couples to both timing nodes, sat at a level that the running oscillator never reaches (ramp slope 76.31 V/us in the bench against 76.00 V/us in the oscillator, 0.36%), and that ``vref`` at the crossing was 0.9 mV lower (0.11%). The other node now starts at 0.40 V, the mean of the two nodes' summed voltage over a period in the oscillator, and the error fell to 0.14 to 0.17% (``model`` at the three corners). A start of 0.50 V gave about 0.01% but was not chosen, because it had no reason beyond the answer.
+
+Calibration controller
+----------------------
+
+**A warm-up that needed no move.** The first warm-up case locked at -40 C and warmed the model to 105 C. The typical parameters drift about 1.2% at a fixed code over that range against a tracking band of about 0.8%, so a cold lock above about +0.4% would never move, and the check after a move would then check nothing. The case now cools the model back to -40 C after the warm-up, which is the sequence of a move made warm and undone cold. The bench made two moves in ``calibration`` (one warm, one cold).
+
+**Clock root over the fanout limit.** With ``CTS_BUF_DISTANCE`` at 100 um the clock root drove 16 leaf buffers against the Liberty fanout limit of 8. The route was clean, but the electrical check was not. At 50 um the top of the tree is split, and the flow reports no electrical violation.

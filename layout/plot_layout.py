@@ -12,7 +12,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/gds/comparator.gds")
     parser.add_argument("--out", default="doc/plots/comparator_layout.png")
-    parser.add_argument("--width", type=int, default=1100)
+    parser.add_argument("--width", type=int, default=720)
     args = parser.parse_args()
 
     # Load the GDS with the kit's layer colours

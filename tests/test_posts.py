@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bootosc import disable_post, duty_post, measure, osc_post, recovery_post
+from bootosc import disable_post, duty_post, iref_loss_post, measure, osc_post, recovery_post
 from waves import clock, square_edges, write
 
 CASES = Path(__file__).parent / "cases"
@@ -145,3 +145,37 @@ def test_recovery_takes_the_later_state(tmp_path, slow):
     found = recovery_post.figures(tmp_path, 1.2)
     # The first period, 45 to 75 ns, is 30 ns, so steady oscillation starts at 75 ns
     assert found["start_ns"] == pytest.approx(75.0, abs=0.05)
+
+
+def iref_loss_run(folder, stretch_from=None):
+    """50 MHz to the loss at 200 ns, 25 MHz through it, then 50 MHz again from 3.26 us after the restore."""
+    edges = square_edges(15.6e-9, 20e-9, 0.5, 10)
+    edges += square_edges(215.6e-9, 40e-9, 0.5, 20)
+    edges += square_edges(3260e-9, 20e-9, 0.5, 30)
+    time, clk = clock(edges, step=20e-12)
+    write(folder / "iref_loss.txt", {"time": time, "v(clk)": clk})
+
+
+def test_iref_loss_known_answer(tmp_path):
+    iref_loss_run(tmp_path)
+    found = iref_loss_post.figures(tmp_path, 1.2)
+    assert found["freq_before_mhz"] == pytest.approx(50.0, rel=1e-3)
+    assert found["edges_during_loss"] == 20
+    assert found["last_edge_after_loss_ns"] == pytest.approx(15.6 + 19 * 40, abs=0.05)
+    assert found["first_edge_after_restore_ns"] == pytest.approx(60.0, abs=0.05)
+    assert found["settled_after_restore_ns"] == pytest.approx(60.0, abs=0.05)
+    assert found["freq_after_mhz"] == pytest.approx(50.0, rel=1e-3)
+    assert found["longest_period_ns"] == pytest.approx(3260 - 975.6, abs=0.05)
+
+
+def test_iref_loss_fails_without_the_restore(tmp_path):
+    edges = square_edges(15.6e-9, 20e-9, 0.5, 10)
+    time, clk = clock(edges, step=20e-12, end=3300e-9)
+    write(tmp_path / "iref_loss.txt", {"time": time, "v(clk)": clk})
+    with pytest.raises(measure.MeasureError):
+        iref_loss_post.figures(tmp_path, 1.2)
+
+
+def test_iref_loss_fails_without_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        iref_loss_post.figures(tmp_path, 1.2)

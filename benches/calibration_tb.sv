@@ -1,0 +1,468 @@
+// Calibration controller testbench
+`timescale 1ns / 1fs
+
+// Icarus binds the model's string parameter to a literal only, so the file is a macro.
+`ifndef MODEL_PARAMETERS
+`define MODEL_PARAMETERS "model_parameters.txt"
+`endif
+
+module calibration_tb;
+
+  localparam real REFERENCE_NS = 1.0e9 / 32768.0;
+  localparam real WINDOW_NS = 4.0 * REFERENCE_NS;
+  localparam int  TARGET_COUNT = 6104;
+  localparam real TARGET_HZ = TARGET_COUNT / (WINDOW_NS * 1.0e-9);
+  localparam real COUNT_ERROR = 2.0 / TARGET_COUNT;
+  localparam real NOMINAL_HZ = 50.0e6;
+  localparam real LOCK_ERROR = 0.01;
+  localparam real PERIOD_ERROR = 0.03;
+
+  localparam real COLD_C = -40.0;
+  localparam real TYPICAL_C = 27.0;
+  localparam real HOT_C = 105.0;
+
+  // The reference starts at a phase unrelated to clk, so that its edges walk through the clk period.
+  localparam real REFERENCE_PHASE_NS = 7919.4137;
+  localparam real LOCK_LIMIT_NS = 12.0 * WINDOW_NS;
+  localparam real RAMP_NS = 40.0 * WINDOW_NS;
+  localparam int  RAMP_STEPS = 4000;
+  localparam real DISABLE_NS = 20.0e3;
+  localparam real SYNC_NS = 200.0;
+  localparam real TIME_LIMIT_NS = 60.0e6;
+  localparam int  SPAN = 128;
+  localparam int  HISTORY = 256;
+
+  logic       rst_n, en, ref_clk, clk, locked;
+  logic [3:0] trim;
+  real        temperature_c;
+
+  boot_osc_model #(.PARAMETERS(`MODEL_PARAMETERS)) oscillator (
+      .en(en), .trim(trim), .temperature_c(temperature_c), .clk(clk));
+
+  calibration dut (
+      .clk(clk), .rst_n(rst_n), .en(en), .ref_clk(ref_clk), .trim(trim), .locked(locked));
+
+  // Reference clock
+  initial begin
+    ref_clk = 1'b0;
+    #(REFERENCE_PHASE_NS);
+    forever #(REFERENCE_NS / 2.0) ref_clk = !ref_clk;
+  end
+
+  // Bound the run in simulated time
+  initial begin
+    #(TIME_LIMIT_NS);
+    $fatal(1, "calibration_tb: no result within %0.1f ms of simulated time", TIME_LIMIT_NS * 1.0e-6);
+  end
+
+  // Clock edges and the period bound
+  realtime rise_time[HISTORY];
+  longint  rises;
+  bit      have_rise, bounded;
+  real     worst_period_error;
+  int      bounded_periods, wide_periods;
+
+  // Check bookkeeping
+  string case_name;
+  int    case_checks, case_failures, total_failures;
+  int    messages;
+
+  task automatic check(input bit ok, input string what);
+    case_checks++;
+    if (!ok) begin
+      case_failures++;
+      if (messages < 40) $display("  FAIL %s at %0.3f us: %s", case_name, $realtime * 1.0e-3, what);
+      messages++;
+    end
+  endtask
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    case_checks = 0;
+    case_failures = 0;
+    bounded_periods = 0;
+    wide_periods = 0;
+    $display("case %s: running", name);
+  endtask
+
+  // Close a case, with its periods after lock as one check
+  task automatic end_case();
+    check(wide_periods == 0, $sformatf("%0d of %0d periods after lock are more than 3%% from 50 MHz",
+                                       wide_periods, bounded_periods));
+    bounded = 1'b0;
+    if (case_failures == 0) $display("case %s: pass, %0d checks", case_name, case_checks);
+    else $display("case %s: FAIL, %0d of %0d checks failed", case_name, case_failures, case_checks);
+    total_failures += case_failures;
+  endtask
+
+  // Rising edges of clk, and the period bound from lock to the next reset
+  // A disable stops clk, so the period that spans one is not a period and is skipped.
+  always @(posedge clk) begin
+    real period_ns, error;
+    if (have_rise && bounded) begin
+      period_ns = $realtime - rise_time[(rises - 1) % HISTORY];
+      error = 1.0e9 / period_ns / NOMINAL_HZ - 1.0;
+      if ((error < 0 ? -error : error) > worst_period_error) worst_period_error = error < 0 ? -error : error;
+      bounded_periods++;
+      if (error > PERIOD_ERROR || error < -PERIOD_ERROR) begin
+        if (wide_periods < 3)
+          $display("  FAIL %s at %0.3f us: a period of %0.4f ns is %0.2f%% from 50 MHz",
+                   case_name, $realtime * 1.0e-3, period_ns, error * 100.0);
+        wide_periods++;
+      end
+    end
+    rise_time[rises % HISTORY] = $realtime;
+    rises++;
+    have_rise = 1'b1;
+  end
+
+  always @(negedge en) have_rise = 1'b0;
+
+  // Code changes happen only at a rising clk edge
+  int code_changes, edge_failures;
+
+  always @(trim) begin
+    if (rst_n === 1'b1) begin
+      code_changes++;
+      if (!(clk === 1'b1 && have_rise && $realtime == rise_time[(rises - 1) % HISTORY])) begin
+        edge_failures++;
+        if (messages < 40) $display("  FAIL code changed to %0d at %0.6f us, off a rising clk edge", trim, $realtime * 1.0e-3);
+        messages++;
+      end
+    end
+  end
+
+  // Tracking moves after lock
+  // Each move is one code toward the target, and the error over the three reference periods
+  // after it is within half the step at the move plus the count error.
+  bit      tracking;
+  int      moves;
+  logic [3:0] held_code;
+
+  always @(trim) begin
+    if (tracking && rst_n === 1'b1 && trim !== held_code) begin : move
+      realtime moved_at;
+      longint  first;
+      real     before_hz, after_hz, window_hz, error_before, error_after, step;
+      logic [3:0] old_code, new_code;
+
+      old_code = held_code;
+      new_code = trim;
+      held_code = trim;
+      moves++;
+      moved_at = $realtime;
+      first = rises - 1;
+      before_hz = SPAN * 1.0e9 / (rise_time[first % HISTORY] - rise_time[(first - SPAN) % HISTORY]);
+      error_before = before_hz / TARGET_HZ - 1.0;
+      check(new_code == old_code + 1 || new_code + 1 == old_code,
+            $sformatf("the code moved from %0d to %0d", old_code, new_code));
+      check(error_before > 0 ? new_code > old_code : new_code < old_code,
+            $sformatf("the code moved from %0d to %0d at an error of %0.3f%%", old_code, new_code, error_before * 100.0));
+
+      repeat (SPAN) @(posedge clk);
+      after_hz = SPAN * 1.0e9 / ($realtime - moved_at);
+      step = after_hz / before_hz - 1.0;
+      step = step < 0 ? -step : step;
+      while ($realtime - moved_at < WINDOW_NS - REFERENCE_NS) @(posedge clk);
+      window_hz = (rises - 1 - first) * 1.0e9 / ($realtime - moved_at);
+      error_after = window_hz / TARGET_HZ - 1.0;
+      $display("  move %0d: code %0d to %0d at %0.1f C and %0.3f%%, step %0.3f%%, then %0.3f%%",
+               moves, old_code, new_code, temperature_c, error_before * 100.0, step * 100.0, error_after * 100.0);
+      check((error_after < 0 ? -error_after : error_after) <= step / 2.0 + COUNT_ERROR,
+            $sformatf("%0.3f%% after the move to code %0d, beyond half the %0.3f%% step plus the count error",
+                      error_after * 100.0, new_code, step * 100.0));
+      check(trim === new_code, "the code moved again within three reference periods of a move");
+    end
+  end
+
+  // Trace of the warm-up for the datasheet: time from reset, temperature, code and the mean
+  // frequency of the last SPAN periods, every 10 us
+  bit      tracing;
+  int      trace_file;
+  realtime trace_origin;
+
+  initial begin
+    trace_file = $fopen("calibration_trace.txt", "w");
+    $fdisplay(trace_file, "time_us temperature_c code freq_mhz");
+    forever begin
+      #10.0e3;
+      if (tracing && rises > SPAN)
+        $fdisplay(trace_file, "%0.3f %0.3f %0d %0.5f", ($realtime - trace_origin) * 1.0e-3, temperature_c, trim,
+                  SPAN * 1.0e3 / (rise_time[(rises - 1) % HISTORY] - rise_time[(rises - 1 - SPAN) % HISTORY]));
+    end
+  end
+
+  // Power-on reset, asserted and released at one level of the reference
+  task automatic power_on(input logic level, output realtime released_at);
+    if (level) @(posedge ref_clk);
+    else @(negedge ref_clk);
+    #1000;
+    rst_n = 1'b0;
+    bounded = 1'b0;
+    tracking = 1'b0;
+    #1;
+    check(trim === 4'd8 && locked === 1'b0,
+          $sformatf("out of reset trim is %b and locked %b, not 8 and 0", trim, locked));
+    #1000;
+    check(ref_clk === level, "the reference changed level during the reset");
+    rst_n = 1'b1;
+    released_at = $realtime;
+  endtask
+
+  // Wait for lock, bounded
+  task automatic wait_lock(input realtime since, output bit ok, output realtime lock_us);
+    fork
+      wait (locked === 1'b1);
+      #(LOCK_LIMIT_NS - ($realtime - since));
+    join_any
+    disable fork;
+    ok = locked === 1'b1;
+    bounded = ok;
+    lock_us = ($realtime - since) * 1.0e-3;
+    check(ok, $sformatf("no lock within %0.1f us", LOCK_LIMIT_NS * 1.0e-3));
+  endtask
+
+  // Mean frequency over whole periods that span at least span_ns
+  task automatic mean_frequency(input realtime span_ns, output real hz);
+    realtime first;
+    longint  periods;
+    @(posedge clk);
+    first = $realtime;
+    periods = 0;
+    while ($realtime - first < span_ns) begin
+      @(posedge clk);
+      periods++;
+    end
+    hz = periods * 1.0e9 / ($realtime - first);
+  endtask
+
+  // Lock and check the error from 50 MHz over the next window
+  task automatic lock_and_measure(input realtime since, input bit track, output bit ok,
+                                  output logic [3:0] code, output real error, output realtime lock_us);
+    real hz;
+    wait_lock(since, ok, lock_us);
+    code = trim;
+    held_code = trim;
+    tracking = ok && track;
+    error = 0.0;
+    if (ok) begin
+      mean_frequency(WINDOW_NS, hz);
+      error = hz / NOMINAL_HZ - 1.0;
+      check((error < 0 ? -error : error) <= LOCK_ERROR,
+            $sformatf("lock at code %0d is %0.3f%% from 50 MHz", code, error * 100.0));
+      $display("  lock at code %0d, %0.3f%% from 50 MHz, %0.1f us after reset", code, error * 100.0, lock_us);
+    end
+  endtask
+
+  // Hold and disable checks
+  task automatic expect_code(input logic [3:0] code, input realtime span_ns, input string what);
+    int changed;
+    changed = 0;
+    fork
+      #(span_ns);
+      forever @(trim or locked) changed++;
+    join_any
+    disable fork;
+    check(changed == 0 && trim === code && locked === 1'b1,
+          $sformatf("%s: the code went from %0d to %0d, locked %b", what, code, trim, locked));
+  endtask
+
+  // Time the first search decision from the first reference edge after a reset
+  // The controller skips that edge and opens its window on the next, so the code moves
+  // five reference periods after it, plus the synchronisers' few cycles.
+  task automatic first_window();
+    realtime first_edge, elapsed;
+    @(posedge ref_clk);
+    first_edge = $realtime;
+    @(trim);
+    elapsed = $realtime - first_edge;
+    check(elapsed >= 5.0 * REFERENCE_NS && elapsed <= 5.0 * REFERENCE_NS + SYNC_NS,
+          $sformatf("the first search decision came %0.3f reference periods after the first edge, not 5",
+                    elapsed / REFERENCE_NS));
+  endtask
+
+  task automatic disable_for(input realtime length_ns);
+    en = 1'b0;
+    #(length_ns);
+    en = 1'b1;
+  endtask
+
+  // Figures
+  logic [3:0] lock_code;
+  real        lock_error;
+  realtime    lock_us;
+  bit         typical_locked;
+
+  // Cases
+  initial begin
+    string mode;
+    real temperature;
+    realtime released_at, since, waited_us;
+    bit ok;
+    logic [3:0] code, high_code, low_code;
+    real error;
+
+    rst_n = 1'b1;
+    en = 1'b0;
+    temperature_c = TYPICAL_C;
+    total_failures = 0;
+    messages = 0;
+    rises = 0;
+    have_rise = 1'b0;
+    bounded = 1'b0;
+    tracking = 1'b0;
+    moves = 0;
+    code_changes = 0;
+    edge_failures = 0;
+    worst_period_error = 0.0;
+    if (!$value$plusargs("mode=%s", mode)) mode = "all";
+
+    // Lock alone at one temperature, for the model command
+    if (mode == "lock") begin
+      if ($value$plusargs("temperature=%f", temperature)) temperature_c = temperature;
+      begin_case("lock");
+      power_on(1'b0, released_at);
+      #100 en = 1'b1;
+      lock_and_measure(released_at, 1'b0, ok, code, error, waited_us);
+      if (ok) begin
+        $display("lock code = %0d", code);
+        $display("lock error_pct = %0.6f", error * 100.0);
+        $display("lock time_us = %0.3f", waited_us);
+      end else $display("lock none");
+      $display("lock done");
+      $finish;
+    end
+
+    if (mode != "all") $fatal(1, "calibration_tb: unknown mode %s", mode);
+    $display("bench: parameters from %s", `MODEL_PARAMETERS);
+
+    // Lock at 27 C, reset with clk stopped and enabled after
+    begin_case("lock_typical");
+    temperature_c = TYPICAL_C;
+    power_on(1'b0, released_at);
+    #100 en = 1'b1;
+    lock_and_measure(released_at, 1'b0, typical_locked, lock_code, lock_error, lock_us);
+    end_case();
+
+    // Lock cold, warm slowly to 105 C, then cool back to -40 C
+    // The cool-back leg is the case that a band narrower than the step must pass: a move made
+    // warm is undone cold, and the code rests within the lock error at both ends.
+    begin_case("warm_up");
+    temperature_c = COLD_C;
+    power_on(1'b1, released_at);
+    trace_origin = released_at;
+    tracing = 1'b1;
+    lock_and_measure(released_at, 1'b1, ok, code, error, waited_us);
+    if (ok) begin
+      for (int step = 1; step <= RAMP_STEPS; step++) begin
+        #(RAMP_NS / RAMP_STEPS);
+        temperature_c = COLD_C + (HOT_C - COLD_C) * step / RAMP_STEPS;
+      end
+      #(3.0 * WINDOW_NS);
+      mean_frequency(WINDOW_NS, error);
+      error = error / TARGET_HZ - 1.0;
+      $display("  %0d moves, at 105 C code %0d is %0.3f%% from the target, worst period %0.3f%% from 50 MHz",
+               moves, trim, error * 100.0, worst_period_error * 100.0);
+      check((error < 0 ? -error : error) <= LOCK_ERROR,
+            $sformatf("after the warm-up code %0d rests %0.3f%% from the target", trim, error * 100.0));
+
+      for (int step = 1; step <= RAMP_STEPS; step++) begin
+        #(RAMP_NS / RAMP_STEPS);
+        temperature_c = HOT_C + (COLD_C - HOT_C) * step / RAMP_STEPS;
+      end
+      #(3.0 * WINDOW_NS);
+      tracking = 1'b0;
+      mean_frequency(WINDOW_NS, error);
+      error = error / TARGET_HZ - 1.0;
+      $display("  %0d moves, back at -40 C code %0d is %0.3f%% from the target, worst period %0.3f%% from 50 MHz",
+               moves, trim, error * 100.0, worst_period_error * 100.0);
+      check((error < 0 ? -error : error) <= LOCK_ERROR,
+            $sformatf("after the cool-back code %0d rests %0.3f%% from the target", trim, error * 100.0));
+      if (moves == 0) $display("  no move was needed over the warm-up and cool-back, so no move was checked");
+    end
+    tracing = 1'b0;
+    $fclose(trace_file);
+    end_case();
+
+    // Disable in mid-window, during the search and after lock
+    begin_case("disable_mid_window");
+    temperature_c = TYPICAL_C;
+    power_on(1'b0, released_at);
+    @(trim);
+    #(2.0 * REFERENCE_NS);
+    disable_for(DISABLE_NS);
+    since = $realtime;
+    @(trim);
+    check($realtime - since >= WINDOW_NS,
+          $sformatf("the search moved the code %0.1f us after an enable, inside the window that spans the disable",
+                    ($realtime - since) * 1.0e-3));
+    lock_and_measure(released_at, 1'b0, ok, code, error, waited_us);
+    check(!typical_locked || code === lock_code,
+          $sformatf("a search with a disable locked to code %0d, not %0d", code, lock_code));
+    if (ok) begin
+      #(2.0 * REFERENCE_NS);
+      code = trim;
+      disable_for(DISABLE_NS);
+      expect_code(code, 3.0 * WINDOW_NS, "a disable in mid-window after lock");
+    end
+    end_case();
+
+    // Reset at both levels of the reference, with clk running
+    begin_case("reset_reference_levels");
+    temperature_c = TYPICAL_C;
+    power_on(1'b1, released_at);
+    first_window();
+    lock_and_measure(released_at, 1'b0, ok, high_code, error, waited_us);
+    power_on(1'b0, released_at);
+    first_window();
+    lock_and_measure(released_at, 1'b0, ok, low_code, error, waited_us);
+    check(high_code === low_code,
+          $sformatf("reset with the reference high locked to code %0d, and low to %0d", high_code, low_code));
+    check(!typical_locked || high_code === lock_code,
+          $sformatf("reset with clk running locked to code %0d, not %0d", high_code, lock_code));
+    end_case();
+
+    // Hold the code across disables after lock, in either clk phase
+    begin_case("hold_across_disable");
+    temperature_c = TYPICAL_C;
+    if (locked !== 1'b1) begin
+      power_on(1'b0, released_at);
+      lock_and_measure(released_at, 1'b0, ok, code, error, waited_us);
+    end
+    bounded = locked === 1'b1;
+    code = trim;
+    @(posedge clk);
+    #1 disable_for(50.0);
+    expect_code(code, 400.0, "a 50 ns disable in the high phase");
+    @(negedge clk);
+    #1 disable_for(2.0 * WINDOW_NS);
+    expect_code(code, 400.0, "a two-window disable in the low phase");
+    @(negedge clk);
+    #1 disable_for(1.0e6);
+    expect_code(code, 3.0 * WINDOW_NS, "a 1 ms disable");
+    end_case();
+
+    // Every code change of the run
+    begin_case("code_at_rising_edge");
+    check(code_changes > 0, "no code change was seen");
+    check(edge_failures == 0, $sformatf("%0d of %0d code changes came off a rising clk edge", edge_failures, code_changes));
+    $display("  %0d code changes", code_changes);
+    end_case();
+
+    // Results
+    if (typical_locked) begin
+      $display("figure lock_code = %0d", lock_code);
+      $display("figure lock_error_pct = %0.6f", lock_error * 100.0);
+      $display("figure lock_us = %0.3f", lock_us);
+    end else begin
+      $display("figure lock_code = none");
+      $display("figure lock_error_pct = none");
+      $display("figure lock_us = none");
+    end
+    $display("figure tracking_moves = %0d", moves);
+    $display("failures = %0d", total_failures);
+    $display("bench done");
+    $finish;
+  end
+
+endmodule

@@ -38,17 +38,21 @@ The comparator is drawn in Magic, and every whole-oscillator figure is on transi
 | worst cycle from the tenth on | at most 1% | 0.016% | 0.011% | 0.027% | extracted, `osc` |
 | comparator offset sigma, 30 samples | at most 3 mV | 2.14 mV | | | schematic, `offset` |
 | supply current | at most 1.1 mA at tt | 0.980 mA | 0.942 mA | 1.014 mA | extracted, `osc` |
-| model against transistors | at most 2% | not built | not built | not built | |
+| model against transistors | at most 2% | 0.143% | 0.174% | 0.132% | model and extracted, `model` |
+| calibration error after lock (own row) | at most 1% | 0.757% (code 6) | 0.071% (code 1) | 0.528% (code 12) | model, `model` |
+| first edge and tenth cycle at a held code 2 (own rows) | 50 ns, 1% | 9.50 ns, 0.016% | 10.51 ns, 0.012% | 8.66 ns, 0.025% | extracted, `osc_held` |
 | period jitter (stretch) | at most 5 ps rms | 10.2 ps | 9.92 ps | 10.7 ps | extracted, estimate from .noise, `jitter` |
 | comparator area | | 1,147.7 um2 | | | layout |
 
-The figures come from `signoff sim signoff/boot_osc.toml BENCH --corner NAME`, one bench at one corner, run on the netlists of this revision, and the comparator's delay from `signoff sim signoff/comparator.toml comparator`; the datasheet names each run folder, compares the extracted figures with the schematic ones, gives the spare trim codes, the project's own rows and the crossings table. The period jitter misses its stretch goal, and the model and the calibration controller are not built yet. `signoff/pending` lists each of them.
+The figures come from `signoff sim signoff/boot_osc.toml BENCH --corner NAME`, one bench at one corner, run on the netlists of this revision, and the comparator's delay from `signoff sim signoff/comparator.toml comparator`; the datasheet names each run folder, compares the extracted figures with the schematic ones, gives the spare trim codes, the project's own rows and the crossings table. The period jitter misses its stretch goal, which gates nothing.
 
-The project's own rows hold the disable sequence and recovery, the duty cycle under mismatch, and check that arming a comparator takes no charge from the bias. The comparator's own configuration, `signoff/comparator.toml`, runs its DRC, LVS, extraction and delay, and holds LU.b and the wide-metal spaces through `make layout-rules`.
+A calibration controller in synthesisable SystemVerilog (`rtl/calibration.sv`) searches the trim code once after power-on against a 32.768 kHz reference, with a neighbour check, and then tracks temperature by one code at a time. Its self-checking testbench and reset test run in Icarus around the real-number model of the oscillator (`rtl/boot_osc_model.sv`), whose parameters the `model` and `calibration` benches simulate from the blocks. The kit's stock OpenROAD flow hardens it at slow and fast corners with a 5% derate: no route violation, setup slack 6.48 ns, hold slack 0.064 ns.
+
+The project's own rows hold the disable sequence and recovery, the duty cycle under mismatch, the start-up at a held code, the charging current, the calibration's lock at every corner, and check that arming a comparator takes no charge from the bias. The comparator's own configuration, `signoff/comparator.toml`, runs its DRC, LVS, extraction and delay, and holds LU.b and the wide-metal spaces through `make layout-rules`.
 
 ## Using it
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout's Python module and the sign-off command `signoff`, which the project needs and does not contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Magic, KLayout and its Python module, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which the project needs and does not contain. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 Run the typical oscillator bench, which prints the frequency, duty cycle and supply current:
 
@@ -62,6 +66,8 @@ The whole of `.ci/run` took 1,603 s (27 minutes) on 8 cores with an empty HOME o
 
 `make layout` draws the comparator in Magic into `build/gds/comparator.gds`, extracts it with `signoff extract` and merges its identical parallel fingers into `build/extracted/comparator_merged.spice`, which every whole-oscillator bench simulates. `make layout-rules` measures LU.b and the wide-metal spaces on that GDS and holds them to their limits. `make crossings` runs each block's shortest benches at the crossings of transistor and passive corners, outside CI, and writes `doc/crossings.rst`.
 
+`make datasheet-runs` repeats the runs behind the datasheet's curves, the model at the three corners and the calibration bench, and `make plots` redraws the curves from them and prints the frequency error budget.
+
 Other targets: `make size` prints the comparator's sizing from the equations of Analysis and Design of Continuous-Time Comparator, sections 4 and 5, and `make stage-study` sweeps the preamplifier stage count in ngspice and redraws `doc/plots/stage_study.png`.
 
 ## Layout of the repository
@@ -71,9 +77,11 @@ Other targets: `make size` prints the comparator's sizing from the equations of 
 | `cells/` | xschem leaf schematics and symbols: `bias_tree`, `timing_cap`, `comparator`, `phase_latch` |
 | `layout/` | Magic script of the drawn comparator, the EXTBlock step and the layout plot |
 | `spice/boot_osc.spice` | hand-written top level |
-| `benches/` | ngspice decks |
-| `bootosc/` | measurements, post scripts, the trim command bench, the netlist reduction and the layout rule script |
-| `scripts/` | comparator sizing, stage study and the crossings run |
+| `benches/` | ngspice decks and the SystemVerilog testbenches |
+| `rtl/` | the calibration controller and the real-number model of the oscillator, in SystemVerilog |
+| `flow/` | the OpenROAD flow script, configuration and constraints of the calibration controller |
+| `bootosc/` | measurements, post scripts, the trim, model and calibration command benches, the netlist reduction and the layout rule script |
+| `scripts/` | comparator sizing, stage study, the crossings run, the datasheet's plots and the error budget |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures and plots |
 | `tests/` | tests of the measurements and scripts; `tests/cases/` holds inputs that the project wrote |
