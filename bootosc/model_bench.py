@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import calibration, measure, model_params, post, spice
+from . import calibration, measure, model_params, post, spice, trim_bench
 from .measure import MeasureError
 
 CODE = 8
@@ -14,26 +14,6 @@ STOP_NS = 300
 # Rising edges 6 to 11 after enable: settled to 0.05% at every corner, and reached by 240 ns at the slow one
 FIRST_EDGE = 6
 LAST_EDGE = 11
-
-
-def osc_deck(header, file):
-    return "\n".join([
-        "* whole oscillator for the model",
-        header,
-        f'.include "{post.setting("NETLIST")}"',
-        spice.top_level(),
-        spice.bench_body("osc.sp"),
-        ".save v(clk)",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"alterparam code={CODE}",
-        "reset",
-        f"tran 10p {STOP_NS}n",
-        f"wrdata {file} v(clk)",
-        ".endc",
-        ".end",
-    ])
 
 
 def edge_period_s(rising_edges):
@@ -111,7 +91,7 @@ def figures(folder):
 
     # Run the model and the whole oscillator at code 8
     model = run_model(folder, parameter_file, temperature)
-    spice.run(osc_deck(spice.header(), "osc.txt"), folder, "osc")
+    spice.run(trim_bench.deck(spice.header(), [(CODE, "osc.txt")], STOP_NS, "whole oscillator for the model"), folder, "osc")
     osc = osc_period_s(folder / "osc.txt", vdd)
 
     found = {

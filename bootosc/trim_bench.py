@@ -15,13 +15,13 @@ SESSIONS = 2
 DRIFT_POINTS = [(1.08, -40), (1.08, 105), (1.32, -40), (1.32, 105), (1.2, -40), (1.2, 105)]
 
 
-def deck(header, runs, stop_ns):
+def deck(header, runs, stop_ns, title="trim sweep"):
     """One session that runs a transient for each (code, file) in turn and writes its clock to the file."""
     steps = []
     for code, file in runs:
         steps += [f"alterparam code={code}", "reset", f"tran 10p {stop_ns}n", f"wrdata {file} v(clk)"]
     return "\n".join([
-        "* trim sweep",
+        f"* {title}",
         header,
         f'.include "{post.setting("NETLIST")}"',
         spice.top_level(),
