@@ -41,13 +41,10 @@ build/extracted/comparator_merged.spice: build/gds/comparator.gds build/netlist/
 	signoff extract signoff/comparator.toml comparator -D extracted=
 	$(PYTHON) -m bootosc.reduce_netlist build/extracted/comparator.spice -o $@
 
-# Hold LU.b and the wide-metal spaces of the drawn comparator to the kit's rules
-# signoff takes a command bench's figures only when it reads the netlist, so this stands in for the rows.
-layout-rules: build/gds/comparator.gds build/.deps
-	$(PYTHON) -m bootosc.layout_rules $< --cell comparator | tee build/gds/layout_rules.txt
-	@awk '$$1 == "tie_distance_um" && $$2 == "=" { tie = $$3 } \
-	      $$1 == "wide_space_margin_um" && $$2 == "=" { margin = $$3 } \
-	      END { if (tie == "" || margin == "" || tie + 0 > 20 || margin + 0 < 0) { print "layout rules not met"; exit 1 } }' build/gds/layout_rules.txt
+# Measure LU.b and the wide-metal spaces of the drawn comparator, and check its port labels
+# signoff run holds the figures to their rows through the layout_rules bench.
+layout-rules: build/gds/comparator.gds build/extracted/comparator_merged.spice build/.deps
+	$(PYTHON) -m bootosc.layout_rules $< --cell comparator --netlist build/extracted/comparator_merged.spice
 
 # Install the Python packages once
 build/.deps: requirements.txt
@@ -59,7 +56,7 @@ test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
 # Run the tests, then sign off every configuration
-check: netlist layout test layout-rules
+check: netlist layout test
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; \

@@ -7,8 +7,8 @@ vddc vddc 0 {vdd}
 rmidtop vdd mid 1meg
 rmidbot mid 0 1meg
 
-* bias tree and reference network
-.include bias.spice
+* bias from a copy of the bias tree's NMOS side, and the reference network
+.include bias_replica.spice
 
 * arm held high by a kit buffer
 xarm arm vdd vdd 0 sg13g2_buf_1

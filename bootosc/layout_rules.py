@@ -270,10 +270,41 @@ def wide_space_margin(cell, report=print):
     return worst
 
 
+def subckt_ports(netlist, name):
+    """Ports of subcircuit name in a SPICE netlist, continuation lines joined."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise LayoutRuleError(f"{netlist}: no such netlist")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = [line.split()[2:] for line in lines if [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]]
+    if len(found) != 1:
+        raise LayoutRuleError(f"{netlist} defines subcircuit {name} {len(found)} times, not once")
+    ports = [word for word in found[0] if "=" not in word]
+    if not ports:
+        raise LayoutRuleError(f"subcircuit {name} in {netlist} has no ports")
+    return ports
+
+
+def unlabelled_ports(cell, ports):
+    """Ports with no text label in the top cell, in the order given."""
+    labels = set()
+    for index in cell.layout.layer_indexes():
+        for shape in cell.cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    return [port for port in ports if port not in labels]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spaces on a GDS cell.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
+    parser.add_argument("--netlist", help="netlist whose subcircuit of the cell gives the ports that must be labelled")
     options = parser.parse_args(argv)
 
     try:
@@ -295,6 +326,19 @@ def main(argv=None):
             print(f"layout_rules: {error}", file=sys.stderr)
             failed = True
         sys.stdout.flush()
+
+    # Check that every port of the circuit is labelled in the top cell
+    if options.netlist:
+        try:
+            ports = subckt_ports(options.netlist, cell.cell.name)
+            missing = unlabelled_ports(cell, ports)
+            print(f"ports: {len(ports) - len(missing)} of {len(ports)} labelled in {cell.cell.name}"
+                  + (f", none for {', '.join(missing)}" if missing else ""), flush=True)
+            if missing:
+                failed = True
+        except LayoutRuleError as error:
+            print(f"layout_rules: {error}", file=sys.stderr)
+            failed = True
 
     if failed:
         return 1

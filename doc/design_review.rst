@@ -112,7 +112,7 @@ The T cases below are from a review of the plan for the drawn comparator, the mo
      - The model's parameters came from benches that lack the oscillator's own loads. The timing capacitor bench lacked the 20 fF of wire and the charging cascode's drain, a comparator bench apart from the oscillator would keep the schematic comparator, a loop delay taken to the reset edge misses a gate, and the reference ripple and offset were counted twice. Together these miss the 2% agreement row at every corner.
      - serious
      - Every parameter comes from a bench in the models configuration on the netlists that the whole oscillator simulates. C and V0 come from a node bench wired like the top level, with one bias tree leg, the timing capacitor, the comparator's input, the wire load and the reset switch with its drivers. The loop delay runs from the crossing to the other node's release, and the ripple and offset enter V_th only.
-     - ``model_agreement`` at every corner: 0.143% (tt), 0.174% (ss), 0.132% (ff) (runs ``model/NAME``)
+     - ``model_agreement`` at every corner: 0.143% (tt), 0.174% (ss), 0.132% (ff) (runs ``ext_model_NAME``)
    * - T2
      - A calibration that searched from code 8 on every enable missed the tenth-cycle row on every start, since a window lasts thousands of cycles and code 8 is 8 to 10% off at the fast and slow corners.
      - serious
@@ -142,12 +142,12 @@ The T cases below are from a review of the plan for the drawn comparator, the mo
      - The kit's LU.b check flags only N+ that has no substrate tie within 20 um at all, so it does not give the distance, and a region whose far end is out of reach of the nearest tie can pass.
      - minor
      - ``bootosc/layout_rules.py`` measures the largest distance from any point of N+ outside an NWell to a contacted tie. The NMOS rows are ringed by ties, and the farthest point lies 2.552 um from one.
-     - ``make layout-rules``, which ``make check`` runs; the row ``tie_distance`` of the comparator's configuration
+     - the row ``tie_distance`` of the comparator's configuration, through its ``layout_rules`` bench
    * - L2
      - The kit's wide-metal rules miss the space between two wide lines that face each other.
      - minor
      - The rule script measures every space beside a wide line, wide or narrow, and holds the least margin to zero. The comparator has one wide line, the 0.6 um ``vdd`` rail on Metal2, with 3.690 um to spare.
-     - ``make layout-rules``; the row ``wide_space_margin``
+     - the row ``wide_space_margin`` of the same bench
    * - L3
      - The drawn first-stage outputs differ in wiring, 16.6 fF on ``o1n`` against 12.2 fF on ``o1p`` (sums of the coupling capacitors on each net in ``build/extracted/comparator.spice`` of ``make layout``), since ``o1n`` runs further to the second pair. Unequal loads delay one side of the first stage more than the other during the ramp.
      - minor

@@ -68,3 +68,22 @@ def test_jitter_reads_the_last_printed_value():
 def test_jitter_without_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         jitter_post.figures(tmp_path)
+
+
+def test_bias_replica_copies_the_bias_tree_devices():
+    # Every device of the comparator bench's bias copy has the size of its namesake in the bias tree
+    import re
+    tree = (spice.ROOT / "build" / "netlist" / "bias_tree.spice")
+    if not tree.is_file():
+        pytest.fail("build/netlist/bias_tree.spice is missing; run make netlist first")
+    sizes = {}
+    for line in tree.read_text().splitlines():
+        if line.upper().startswith("XM") or line.upper().startswith("XR"):
+            sizes[line.split()[0].upper()] = re.findall(r"\b(?:w|l|ng|as|ad|ps|pd)=\S+", line)
+    copied = [line for line in (spice.ROOT / "benches" / "bias_replica.spice").read_text().splitlines()
+              if line.upper().startswith(("XM", "XR"))]
+    assert len(copied) == 7
+    for line in copied:
+        name = line.split()[0].upper()
+        assert name in sizes, f"{name} is not in the bias tree"
+        assert re.findall(r"\b(?:w|l|ng|as|ad|ps|pd)=\S+", line) == sizes[name], name

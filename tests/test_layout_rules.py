@@ -288,3 +288,42 @@ def test_command_fails_without_a_tie_a_wide_line_or_metal(tmp_path, shapes):
     assert result.returncode != 0
     assert result.stderr.strip()
     assert figures(result.stdout) == {}
+
+
+# Port labels
+
+def labelled(tmp_path, names):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("comparator")
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 10, 10))
+    for index, name in enumerate(names):
+        cell.shapes(layout.layer(10, 25)).insert(db.DText(name, index, 1))
+    layout.write(str(tmp_path / "cell.gds"))
+    return layout_rules.load(tmp_path / "cell.gds", "comparator")
+
+
+def test_ports_read_across_continuation_lines(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt other a b\n.ends\n.SUBCKT comparator vin vref vbn\n+ arm out vdd vss w=1u\n")
+    assert layout_rules.subckt_ports(netlist, "comparator") == ["vin", "vref", "vbn", "arm", "out", "vdd", "vss"]
+
+
+def test_unlabelled_ports_in_the_netlist_order(tmp_path):
+    cell = labelled(tmp_path, ["vdd", "vin", "vss"])
+    assert layout_rules.unlabelled_ports(cell, ["vin", "out", "vdd", "arm", "vss"]) == ["out", "arm"]
+    assert layout_rules.unlabelled_ports(cell, ["vss", "vin"]) == []
+
+
+@pytest.mark.parametrize("text", ["* no subcircuit\n", ".subckt comparator a\n.ends\n.subckt comparator a\n.ends\n",
+                                  ".subckt comparator\n.ends\n"])
+def test_ports_fail_on_a_netlist_without_one_definition(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(layout_rules.LayoutRuleError):
+        layout_rules.subckt_ports(netlist, "comparator")
+
+
+def test_ports_fail_without_netlist(tmp_path):
+    with pytest.raises(layout_rules.LayoutRuleError):
+        layout_rules.subckt_ports(tmp_path / "none.spice", "comparator")

@@ -260,7 +260,7 @@ The input capacitance is about a third of the 150 fF in the trim plan. M1 is off
 Bias from the bias tree
 -----------------------
 
-The bias tree gives ``vbn`` from a self-cascoded diode, a 40u/4u device over the W=4u L=2u diode, so ``vbn`` is about 18 mV above the gate of a plain diode at the same current (0.479 V against 0.461 V at typical). A tail whose drain sits near the diode's own drain (0.18 V) copies it closely, and the tails here sit a little higher, so the comparator draws 340 uA at typical instead of 297 uA. The ``comparator``, ``offset`` and ``jitter`` benches take ``vbn`` from the ``bias_tree`` cell. The stage bench ``comparator_stage`` and the sizing script still use a plain diode. In hand runs with the stack (``build/runs/w2/stackcheck/stage_ss105.sp``) the first tail carries 153 uA at ss, 1.08 V, 105 C, and its margin falls to 34 mV, below the 50 mV budget. That budget line is not met.
+The bias tree gives ``vbn`` from a self-cascoded diode, a 40u/4u device over the W=4u L=2u diode, so ``vbn`` is about 18 mV above the gate of a plain diode at the same current (0.479 V against 0.461 V at typical). A tail whose drain sits near the diode's own drain (0.18 V) copies it closely, and the tails here sit a little higher, so the comparator draws 340 uA at typical instead of 297 uA. The ``offset`` and ``jitter`` benches take ``vbn`` from the ``bias_tree`` cell, and the ``comparator`` bench from a copy of the tree's NMOS side (section Layout). The stage bench ``comparator_stage`` and the sizing script still use a plain diode. In hand runs with the stack (``build/runs/w2/stackcheck/stage_ss105.sp``) the first tail carries 153 uA at ss, 1.08 V, 105 C, and its margin falls to 34 mV, below the 50 mV budget. That budget line is not met.
 
 Sizing script
 -------------
@@ -432,11 +432,11 @@ Every NMOS column and the logic row are ringed by p+ ties on ``vss``, and the lo
      - 0.702 ns
      - ``cmp_sch_fast_1p32V_105C``
 
-The rows are ``delay_ns`` of ``signoff sim signoff/comparator.toml comparator --corner NAME --at temp=-40,27,105 -j 2 --out build/runs/main/RUN``, with ``--schematic`` for the schematic rows, which have no wire estimates. The extracted rows simulate Magic's extraction (capacitance only, 140.7 fF of wiring in ``comparator.wiring_fF`` of the same CI run) with its identical parallel fingers merged by ``bootosc/reduce_netlist.py``, and ``vbn`` from the schematic of the bias tree. The unmerged extraction gave the same delays to 1 ps in an earlier run of the configuration, which also found no DRC error, matched 25 devices and 7 ports in LVS, and caught the planted fault; the CI run repeats those checks. Extraction adds 0.065 to 0.097 ns (10 to 12%), and the worst figure, 0.905 ns at ss, 1.08 V, 105 C, is within the 1.10 ns budget and the specification's 1.2 ns. The input capacitance ``cin_ff`` rises from 52 to 55 fF on the schematic to 64.4 to 65.2 fF after extraction, and the timing capacitor must count it.
+The rows are ``delay_ns`` of ``signoff sim signoff/comparator.toml comparator --corner NAME --at temp=-40,27,105 -j 2 --out build/runs/main/RUN``, with ``--schematic`` for the schematic rows, which have no wire estimates. The extracted rows simulate Magic's extraction (capacitance only, 140.7 fF of wiring in ``comparator.wiring_fF`` of the same CI run) with its identical parallel fingers merged by ``bootosc/reduce_netlist.py``, and ``vbn`` from a copy of the bias tree's NMOS side (below). The unmerged extraction gave the same delays to 1 ps in an earlier run of the configuration, which also found no DRC error, matched 25 devices and 7 ports in LVS, and caught the planted fault; the CI run repeats those checks. Extraction adds 0.065 to 0.097 ns (10 to 12%), and the worst figure, 0.905 ns at ss, 1.08 V, 105 C, is within the 1.10 ns budget and the specification's 1.2 ns. The input capacitance ``cin_ff`` rises from 52 to 55 fF on the schematic to 64.4 to 65.2 fF after extraction, and the timing capacitor must count it.
 
-The signoff command reports the delay row as met on the schematic and fails it, because the bias tree that feeds ``vbn`` has no layout, and a configuration of kind analog cannot mark it as a bench fixture. The row is listed in ``signoff/pending`` with a 'tool:' reason, and the item ``comparator_delay/schematic`` of the same run still holds the figure to 1.2 ns.
+The delay bench takes ``vbn`` from ``benches/bias_replica.spice``, a copy of the bias tree's iref diode with every other gate on ``iref`` and the vbn resistor, made of the kit's devices, so that the comparator's own configuration holds the drawn cell alone and judges the row on its extraction. A test holds each copied device to the size of its namesake in the bias tree. The bench first took ``vbn`` from the bias tree's schematic, which signoff counted as a block without layout and judged the row met on the schematic only. With the copy the nine delays moved by at most 0.01 ps (run ``cmp_replica`` against ``cmp_temp_sweep``, which used the tree). The ``offset``, ``arming`` and ``jitter`` benches of the whole oscillator's configuration keep the bias tree.
 
-``bootosc/layout_rules.py`` measures the same two rules on the GDS by its own geometry, and ``make layout-rules`` holds its figures to the rows ``tie_distance`` and ``wide_space_margin`` (run of this revision, ``build/gds/layout_rules.txt``). The farthest point of N+ outside a well lies 2.552 um from a contacted substrate tie, against 20 um (LU.b). The least space beside a wide line is 3.930 um on Metal2 beside the ``vdd`` rail, 3.690 um more than the 0.24 um of M2.e; Metal1 and Metal3 have no line wide enough for the rules, and Metal4, Metal5 and TopMetal2 are not used. The signoff command takes a command bench's figures only when the command reads the netlist, so the two rows stand in ``signoff/pending`` with a 'tool:' reason and the make target holds them.
+``bootosc/layout_rules.py`` measures the same two rules on the GDS by its own geometry, and the ``layout_rules`` bench of the comparator's configuration holds its figures to the rows ``tie_distance`` and ``wide_space_margin`` (run ``cmp_layout_rules``). The farthest point of N+ outside a well lies 2.552 um from a contacted substrate tie, against 20 um (LU.b). The least space beside a wide line is 3.930 um on Metal2 beside the ``vdd`` rail, 3.690 um more than the 0.24 um of M2.e; Metal1 and Metal3 have no line wide enough for the rules, and Metal4, Metal5 and TopMetal2 are not used. The script also reads the ports of the comparator's subcircuit in the simulated netlist and fails unless each is labelled in the top cell (7 of 7). ``make layout-rules`` runs the same script outside signoff.
 
 The wiring of the two first-stage outputs is not equal: Magic extracts 16.6 fF on ``o1n`` and 12.2 fF on ``o1p``, because ``o1n`` runs further to the second pair. An estimate from the first stage's slope gives about 0.3 mV of dynamic offset from the imbalance, a share of the 3 mV offset limit. It was not simulated on its own. The offset bench on the extraction (``ext_offset_typ``, datasheet results) gives a sigma of 1.83 mV against 2.14 mV on the schematic, a difference within the sampling error of 30 samples, and the specification's offset row stays on the schematic.
 

@@ -48,7 +48,7 @@ The figures come from `signoff sim signoff/boot_osc.toml BENCH --corner NAME`, o
 
 A calibration controller in synthesisable SystemVerilog (`rtl/calibration.sv`) searches the trim code once after power-on against a 32.768 kHz reference, with a neighbour check, and then tracks temperature by one code at a time. Its self-checking testbench and reset test run in Icarus around the real-number model of the oscillator (`rtl/boot_osc_model.sv`), whose parameters the `model` and `calibration` benches simulate from the blocks. The kit's stock OpenROAD flow hardens it at slow and fast corners with a 5% derate: no route violation, setup slack 6.48 ns, hold slack 0.064 ns.
 
-The project's own rows hold the disable sequence and recovery, the duty cycle under mismatch, the start-up at a held code, the charging current, the calibration's lock at every corner, and check that arming a comparator takes no charge from the bias. The comparator's own configuration, `signoff/comparator.toml`, runs its DRC, LVS, extraction and delay, and holds LU.b and the wide-metal spaces through `make layout-rules`.
+The project's own rows hold the disable sequence and recovery, the duty cycle under mismatch, the start-up at a held code, the charging current, the calibration's lock at every corner, and check that arming a comparator takes no charge from the bias. The comparator's own configuration, `signoff/comparator.toml`, runs its DRC, LVS, extraction and delay, and holds LU.b and the wide-metal spaces, measured by the project's own script, to rows of its own.
 
 ## Using it
 
@@ -64,7 +64,7 @@ Run the tests, then `signoff run` on every configuration in `signoff/`, then pri
 
 The whole of `.ci/run` took 1,603 s (27 minutes) on 8 cores with an empty HOME on a clean clone of this revision's circuits, layout and benches; the sign-off runs of `signoff/boot_osc.toml` and `signoff/comparator.toml` both ended in SIGNOFF OPEN with only the pending rows failing, and each caught its planted fault. `.ci/run` installs the packages and runs the same steps as `make check`.
 
-`make layout` draws the comparator in Magic into `build/gds/comparator.gds`, extracts it with `signoff extract` and merges its identical parallel fingers into `build/extracted/comparator_merged.spice`, which every whole-oscillator bench simulates. `make layout-rules` measures LU.b and the wide-metal spaces on that GDS and holds them to their limits. `make crossings` runs each block's shortest benches at the crossings of transistor and passive corners, outside CI, and writes `doc/crossings.rst`.
+`make layout` draws the comparator in Magic into `build/gds/comparator.gds`, extracts it with `signoff extract` and merges its identical parallel fingers into `build/extracted/comparator_merged.spice`, which every whole-oscillator bench simulates. `make layout-rules` measures LU.b and the wide-metal spaces on that GDS and checks that every port is labelled, as the comparator's configuration does in sign-off. `make crossings` runs each block's shortest benches at the crossings of transistor and passive corners, outside CI, and writes `doc/crossings.rst`.
 
 `make datasheet-runs` repeats the runs behind the datasheet's curves, the model at the three corners and the calibration bench, and `make plots` redraws the curves from them and prints the frequency error budget.
 
