@@ -62,7 +62,7 @@ Run the tests, then `signoff run` on every configuration in `signoff/`, then pri
 
     make check
 
-The whole of `.ci/run` took 1,603 s (27 minutes) on 8 cores with an empty HOME on a clean clone of this revision's circuits, layout and benches; the sign-off runs of `signoff/boot_osc.toml` and `signoff/comparator.toml` both ended in SIGNOFF OPEN with only the pending rows failing, and each caught its planted fault. `.ci/run` installs the packages and runs the same steps as `make check`.
+The whole of `.ci/run` took 1,588 s (26.5 minutes) on 8 cores with an empty HOME on a clean clone of commit d724336, the circuits, layout, logic and benches of this revision; the sign-off runs of `signoff/boot_osc.toml` and `signoff/comparator.toml` both ended in SIGNOFF PASS, each caught its planted faults, and `signoff/pending` holds no row. `.ci/run` installs the packages and runs the same steps as `make check`.
 
 `make layout` draws the comparator in Magic into `build/gds/comparator.gds`, extracts it with `signoff extract` and merges its identical parallel fingers into `build/extracted/comparator_merged.spice`, which every whole-oscillator bench simulates. `make layout-rules` measures LU.b and the wide-metal spaces on that GDS and checks that every port is labelled, as the comparator's configuration does in sign-off. `make crossings` runs each block's shortest benches at the crossings of transistor and passive corners, outside CI, and writes `doc/crossings.rst`.
 
