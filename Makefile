@@ -56,21 +56,32 @@ test: build/.deps
 	$(PYTHON) -m pytest -q tests
 
 # Run the tests, then sign off every configuration
+# The comparator's configuration runs beside the whole oscillator's on one more core, and its log is
+# printed when both are done. It takes about 2 minutes, so the whole oscillator keeps all eight cores
+# for the rest of its run. A configuration added here needs its share of the cores.
+JOBS ?= 8
 check: netlist layout test
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/logs
+	@status=0; \
+	signoff run signoff/comparator.toml -j 1 > build/logs/signoff_comparator.log 2>&1 & comparator=$$!; \
+	echo "signoff run signoff/boot_osc.toml -j $(JOBS)"; \
+	signoff run signoff/boot_osc.toml -j $(JOBS) || status=1; \
+	wait $$comparator || status=1; \
+	echo "signoff run signoff/comparator.toml -j 1"; cat build/logs/signoff_comparator.log; \
+	for config in $(filter-out %.limits.toml signoff/boot_osc.toml signoff/comparator.toml,$(wildcard signoff/*.toml)); do \
+	  echo "unscheduled configuration $$config"; status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-osc: netlist build/.deps
+osc: netlist layout build/.deps
 	signoff sim $(CONFIG) osc --corner typ_1p20V_27C
 
 # Size the comparator from its one-stage bench
-size: netlist
+size: netlist build/.deps
 	$(PYTHON) scripts/size_comparator.py --corner typ_1p20V_27C --out build/runs/size_typ
 
 # Sweep the preamplifier stage count and redraw doc/plots/stage_study.png
-stage-study: netlist
+stage-study: netlist build/.deps
 	$(PYTHON) scripts/stage_study.py --corner typ_1p20V_27C --out build/runs/stage_study
 
 # Run each block's shortest benches at the crossings of transistor and passive corners, outside CI
@@ -82,10 +93,14 @@ RUNS := build/runs/main
 CORNERS := typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C
 
 datasheet-runs: netlist layout build/.deps
+	for corner in typ_1p20V_27C slow_1p08V_m40C fast_1p32V_105C; do \
+	  signoff sim $(CONFIG) trim --corner $$corner -j 2 --out $(RUNS)/ext_trim_$$corner || exit 1; \
+	done
 	signoff sim $(CONFIG) temperature_sweep --corner typ_1p20V_27C -j 2 --out $(RUNS)/ext_temperature_sweep_typ
 	signoff sim signoff/comparator.toml comparator --corner $(CORNERS) --at temp=-40,-10,27,60,105 -j 2 --out $(RUNS)/cmp_temp_sweep
 	signoff sim $(CONFIG) iref_loss --corner typ_1p20V_27C -j 1 --out $(RUNS)/ext_iref_loss_typ
 	signoff sim $(CONFIG) calibration -j 1 --out $(RUNS)/ext_calibration
+	signoff sim $(CONFIG) wake pd_current --corner $(CORNERS) -j 3 --out $(RUNS)/ext_wake
 	for corner in typ_1p20V_27C slow_1p08V_m40C fast_1p32V_105C; do \
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(RUNS)/ext_model_$$corner || exit 1; \
 	done
@@ -96,6 +111,7 @@ plots: build/.deps
 	$(PYTHON) scripts/plot_datasheet.py temperature $(RUNS)/ext_temperature_sweep_typ
 	$(PYTHON) scripts/plot_datasheet.py delay $(RUNS)/cmp_temp_sweep
 	$(PYTHON) scripts/plot_datasheet.py calibration $(RUNS)/ext_calibration/spec/calibration/typ_1p20V_27C/calibration_trace.txt
+	$(PYTHON) scripts/plot_datasheet.py wake $(RUNS)/ext_wake
 	$(PYTHON) scripts/error_budget.py $(RUNS)/ext_model_typ_1p20V_27C/spec/model/typ_1p20V_27C/model_parameters.txt \
 	  ss=$(RUNS)/ext_model_slow_1p08V_m40C/spec/model/slow_1p08V_m40C/model_parameters.txt \
 	  ff=$(RUNS)/ext_model_fast_1p32V_105C/spec/model/fast_1p32V_105C/model_parameters.txt \

@@ -27,13 +27,14 @@ xload_b load_b out_b vbench vbench 0 sg13g2_nand2_1
 .save i(vnode_a) v(vbn) v(arm_a)
 
 .control
-tran 10p 400n
+* A 50 ps step limit keeps both runs short; the averaged current moves by far less than the row
+tran 10p 400n 0 50p
 meas tran ichg_toggle avg i(vnode_a) from=200n to=400n
 meas tran vbn_toggle avg v(vbn) from=200n to=400n
 meas tran arm_low_toggle min v(arm_a) from=200n to=400n
 alterparam toggle=0
 reset
-tran 10p 400n
+tran 10p 400n 0 50p
 meas tran ichg_static avg i(vnode_a) from=200n to=400n
 meas tran vbn_static avg v(vbn) from=200n to=400n
 meas tran arm_low_static min v(arm_a) from=200n to=400n

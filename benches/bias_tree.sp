@@ -4,12 +4,21 @@
 
 vdd vdd 0 {vdd}
 
-* feed iref from the bench source
-iref 0 iref 20u
+* feed iref from the bench source, which the power-down run turns off at 2 us
+iref 0 iref dc 20u pwl(0 20u 2u 20u 2.01u 0)
 rref iref 0 10meg
 cref iref 0 0.2p
 
-xbias iref ichg_a ichg_b vbn vdd 0 bias_tree
+* drive bias_off from a kit gate on its own supply, low except in the power-down run
+* The gate's supply is kept apart so that supply_ua and the power-down figures are the current of xbias alone.
+vdd_drv vdd_drv 0 {vdd}
+vbias_off_in bias_off_in 0 dc 0 pwl(0 0 50n 0 50.1n {vdd})
+xbias_off bias_off bias_off_in vdd_drv 0 sg13g2_buf_1
+xbias iref ichg_a ichg_b vbn bias_off bias_ready vdd 0 bias_tree
+
+* start every operating point with the ready latch set
+* With bias_off low the latch has no other stable state, but the solver can stop with it reset.
+.nodeset v(xbias.ready_n)=0 v(xramp.ready_n)=0
 
 * load vbn with two comparator tails
 xtail_a vbn 0 cparasitic c=0.2p
@@ -25,7 +34,9 @@ iref_r 0 iref_r 20u
 rref_r iref_r 0 10meg
 cref_r iref_r 0 0.2p
 vdd_r vdd_r 0 {vdd}
-xramp iref_r ramp_a ramp_b vbn_r vdd_r 0 bias_tree
+vbias_off_r bias_off_r_in 0 0
+xbias_off_r bias_off_r bias_off_r_in vdd_r 0 sg13g2_buf_1
+xramp iref_r ramp_a ramp_b vbn_r bias_off_r ready_r vdd_r 0 bias_tree
 vramp_b ramp_b 0 0.35
 xtail_r vbn_r 0 cparasitic c=0.4p
 xcmp ramp_a 0 cparasitic c=150f
@@ -46,8 +57,9 @@ let vbn_v = v(vbn)
 let iref_v = v(iref)
 let diode_drain_v = v(xbias.diode_mid)
 let supply_ua = -i(vdd)*1e6
-let leg_cascode_margin_v = v(xbias.pgate)-v(xbias.leg_top)-@n.xbias.xmleg_cc.nsg13_lv_nmos[vdss]
-print ichg_a_ua ichg_b_ua vbn_v iref_v diode_drain_v supply_ua leg_cascode_margin_v
+let leg_cascode_margin_v = v(xbias.pref)-v(xbias.leg_top)-@n.xbias.xmleg_cc.nsg13_lv_nmos[vdss]
+let ready_v = v(bias_ready)
+print ichg_a_ua ichg_b_ua vbn_v iref_v diode_drain_v supply_ua leg_cascode_margin_v ready_v
 
 * measure at the ramp peak
 alter vnode_a dc=0.77
@@ -85,6 +97,28 @@ meas tran t_release when v(rst)=$&vhalf fall=1
 meas tran t_cross when v(ramp_a)=0.7 rise=1 from=10n
 let ramp_a_ns = (t_cross-t_release)*1e9
 print ramp_a_ns
+
+* enter power-down at 50 ns with the reference source on, and turn the source off at 2 us
+* The supply current of xbias is averaged once the leakage has settled in each state.
+save vdd vdd#branch iref vbn bias_ready xbias.pref xbias.pgate xbias.vcas xbias.vcasn
+tran 10n 4u 0 20n
+meas tran pd_vdd_iref_on_a avg i(vdd) from=1.5u to=2u
+meas tran pd_vdd_a avg i(vdd) from=3.5u to=4u
+let pd_supply_iref_on_ua = -pd_vdd_iref_on_a*1e6
+let pd_supply_ua = -pd_vdd_a*1e6
+meas tran pd_iref_on_v find v(iref) at=2u
+meas tran pd_iref_v find v(iref) at=4u
+meas tran pd_vbn_v find v(vbn) at=4u
+meas tran pd_ready_v find v(bias_ready) at=4u
+meas tran pd_vcasn_v find v(xbias.vcasn) at=4u
+meas tran pd_vdd_v find v(vdd) at=4u
+meas tran pd_pref_v find v(xbias.pref) at=4u
+meas tran pd_pgate_v find v(xbias.pgate) at=4u
+meas tran pd_vcas_v find v(xbias.vcas) at=4u
+let pd_pref_margin_v = pd_vdd_v-pd_pref_v
+let pd_pgate_margin_v = pd_vdd_v-pd_pgate_v
+let pd_vcas_margin_v = pd_vdd_v-pd_vcas_v
+print pd_supply_ua pd_supply_iref_on_ua pd_iref_v pd_iref_on_v pd_vbn_v pd_ready_v pd_vcasn_v pd_pref_margin_v pd_pgate_margin_v pd_vcas_margin_v
 .endc
 
 .end

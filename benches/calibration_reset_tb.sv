@@ -17,7 +17,7 @@ module calibration_reset_tb;
   real        temperature_c;
 
   boot_osc_model #(.PARAMETERS(`MODEL_PARAMETERS)) oscillator (
-      .en(en), .trim(trim), .temperature_c(temperature_c), .clk(clk));
+      .en(en), .pd(1'b0), .trim(trim), .temperature_c(temperature_c), .clk(clk));
 
   calibration dut (
       .clk(clk), .rst_n(rst_n), .en(en), .ref_clk(ref_clk), .trim(trim), .locked(locked));
@@ -97,7 +97,7 @@ module calibration_reset_tb;
     $display("reset: enabled");
     fork
       wait (locked === 1'b1);
-      #(12.0 * WINDOW_NS);
+      #(16.0 * WINDOW_NS);
     join_any
     disable fork;
     $display("reset: locked %b, trim %b, at %0.1f us", locked, trim, $realtime * 1.0e-3);

@@ -27,15 +27,17 @@ Ven en_source 0 pwl(0 0 5n 0 5.1n {vdd}
 + {drop6} {vdd} {drop6+0.1n} 0 {drop6+off} 0 {drop6+off+0.1n} {vdd}
 + {drop7} {vdd} {drop7+0.1n} 0 {drop7+off} 0 {drop7+off+0.1n} {vdd}
 + {drop8} {vdd} {drop8+0.1n} 0)
+Vpd pd_source 0 0
 
-xdut iref vref en trim3 trim2 trim1 trim0 clk vdd 0 boot_osc
+xdut iref vref en pd trim3 trim2 trim1 trim0 clk vdd 0 boot_osc
 
 * Start the latch in phase B, the state that en low holds
 .ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
 
 * Stop the first run after the second rising edge, which comes by 45 ns even at 40 MHz
+* A 50 ps step limit is ample for pulses judged in whole nanoseconds, and keeps the nine runs short
 .save v(clk) v(en)
-.tran 10p 60n 0 10p
+.tran 10p 60n 0 50p
 
 .control
 run
@@ -53,7 +55,7 @@ let stop = 5n + 8*rise2time + 7*40n + 5*period
 alterparam rise2time=$&rise2time
 alterparam period=$&period
 reset
-tran 10p $&stop 0 10p
+tran 10p $&stop 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata disable.txt v(clk) v(en)

@@ -19,7 +19,9 @@ xcref vref 0 cap_cmim w=36.5u l=36.5u m=1
 iref 0 iref dc 20u ac 1
 riref iref 0 10meg noisy=0
 ciref iref 0 0.2p
-xbias iref ichg_a ichg_b vbn vdd 0 bias_tree
+xbias_off bias_off 0 vdd 0 sg13g2_buf_1
+xbias iref ichg_a ichg_b vbn bias_off bias_ready vdd 0 bias_tree
+.nodeset v(xbias.ready_n)=0
 vnode_a sense_a 0 0.35
 rsense_a ichg_a sense_a 1 noisy=0
 vnode_b ichg_b 0 0.35
@@ -37,6 +39,14 @@ xlatch latch out vdd vdd 0 sg13g2_nand2_1
 xwire out 0 cparasitic c=5f
 
 .control
+* check that the filter resistor makes noise, as its share of the charging current noise from 1 kHz to 10 MHz
+* Summary points give each noise source a total of its own, and its dotted name needs the plot and quotes.
+noise v(ichg_a,sense_a) iref dec 5 1e3 1e7 1
+let rfilt_noise_na = "noise2.onoise_total_n.xbias.xrfilt.nr1_body thermal noise"*1e9
+let charging_noise_na = onoise_total*1e9
+let rfilt_share_pct = 100*(rfilt_noise_na/charging_noise_na)^2
+print rfilt_noise_na charging_noise_na rfilt_share_pct
+
 * find the trip point of pout, coarse then fine
 dc vinsrc 0.60 0.80 1m
 meas dc vcoarse when v(xdut.pout)=v(mid)

@@ -13,20 +13,31 @@ module model_tb;
   parameter int FIRST_EDGE = 6;
   parameter int LAST_EDGE = 11;
   parameter real STOP_NS = 300.0;
+  parameter real WAKE_NS = 0.0;
+  parameter bit  POWER_DOWN = 1'b0;
 
   logic       en = 1'b0;
+  logic       pd = POWER_DOWN;
   logic [3:0] trim = CODE;
   logic       clk;
 
-  boot_osc_model #(.PARAMETERS(`PARAMETER_FILE)) dut (
+  boot_osc_model #(.PARAMETERS(`PARAMETER_FILE), .WAKE_NS(WAKE_NS)) dut (
       .en(en),
+      .pd(pd),
       .trim(trim),
       .temperature_c(TEMPERATURE_C),
       .clk(clk)
   );
 
-  // Enable at 5 ns, as the oscillator bench does
-  initial #5 en = 1'b1;
+  // Enable at 5 ns, as the oscillator bench does, or hold en high and release pd at 5 ns
+  initial begin
+    if (POWER_DOWN) begin
+      en = 1'b1;
+      #5 pd = 1'b0;
+    end else begin
+      #5 en = 1'b1;
+    end
+  end
 
   // Time the rising edges and print the period between two of them
   int  edges = 0;
@@ -35,6 +46,7 @@ module model_tb;
   always @(posedge clk) begin
     edges++;
     $display("rise %0d at %.6f ns", edges, $realtime);
+    if (edges == 1) $display("first_edge_ns = %.6f", $realtime - 5.0);
     if (edges == FIRST_EDGE) first_ns = $realtime;
     if (edges == LAST_EDGE) begin
       $display("period_ns = %.9f", ($realtime - first_ns) / (LAST_EDGE - FIRST_EDGE));

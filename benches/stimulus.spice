@@ -12,8 +12,9 @@ Ciref iref 0 0.2p
 Vvref vref_source 0 0.70
 Rvref vref_source vref 5k
 
-* Buffer en_source from the deck
+* Buffer en_source and pd_source from the deck
 xen_drive en en_source vbench 0 sg13g2_buf_1
+xpd_drive pd pd_source vbench 0 sg13g2_buf_1
 
 * Set the trim code, one buffer a bit
 * A deck or a trim search changes code with .param or alterparam.

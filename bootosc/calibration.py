@@ -14,9 +14,21 @@ RTL = [ROOT / "rtl" / "boot_osc_model.sv", ROOT / "rtl" / "calibration.sv"]
 BENCH = ROOT / "benches" / "calibration_tb.sv"
 RESET_TEST = ROOT / "benches" / "calibration_reset_tb.sv"
 
+GLITCHES = ("runt", "missing_edge", "extra_edge")
+CALIBRATION_WINDOWS = 10
+GLITCH_CASES = tuple(f"{kind}_window_{window}" for kind in GLITCHES for window in range(1, CALIBRATION_WINDOWS + 1))
+GLITCH_CASES += tuple(f"{kind}_tracking" for kind in GLITCHES)
 CASES = ("lock_typical", "warm_up", "disable_mid_window", "reset_reference_levels", "hold_across_disable",
+         *GLITCH_CASES, "search_windows_disagree", "reference_stopped", "power_down_mid_window",
          "code_at_rising_edge")
-FIGURES = ("lock_code", "lock_error_pct", "lock_us", "tracking_moves")
+# The testbench runs whole ("all") or as four parts side by side. Every part first locks at 27 C as
+# lock_typical and closes with code_at_rising_edge over its own run; main holds the other cases
+# but the glitches, and each other part the glitches of its kind.
+PARTS = ("main", *GLITCHES)
+SHARED_CASES = ("lock_typical", "code_at_rising_edge")
+LOCK_FIGURES = ("lock_code", "lock_error_pct", "lock_time_us")
+PRINTED = (*LOCK_FIGURES, "tracking_moves")
+FIGURES = (*PRINTED, "glitch_lock_error_pct", "tracking_band_counts")
 TROUBLE = re.compile(r"(?m)^(FATAL|ERROR|.*: error:|.*: syntax error|.*: Unable to)")
 
 
@@ -41,10 +53,25 @@ def single(pattern, text, what):
 
 # Result lines
 
-def parse_bench(text):
-    """Failed checks, each case's verdict and the figures that the testbench prints."""
+def part_cases(part):
+    """The cases that one run of the testbench reports, in order."""
+    if part == "all":
+        return CASES
+    if part == "main":
+        return tuple(name for name in CASES if name not in GLITCH_CASES)
+    if part in GLITCHES:
+        return ("lock_typical", *(name for name in GLITCH_CASES if name.startswith(f"{part}_")), "code_at_rising_edge")
+    raise MeasureError(f"the testbench has no part {part}")
+
+
+def read_part(text, part="all"):
+    """Cases, failed checks, figures, glitch errors and bands of one run of the testbench.
+
+    A lock figure is None when the run's 27 C lock failed, which that case counts as a failure.
+    """
     if not re.search(r"(?m)^bench done$", text):
-        raise MeasureError("the testbench did not finish")
+        raise MeasureError(f"the testbench's part {part} did not finish")
+    expected = part_cases(part)
     cases = {}
     for name, verdict, rest in re.findall(r"(?m)^case (\S+): (pass|FAIL)(.*)$", text):
         if name in cases:
@@ -57,20 +84,84 @@ def parse_bench(text):
             cases[name] = int(failed.group(1))
         else:
             raise MeasureError(f"unreadable verdict of case {name}: {verdict}{rest}")
-    missing = [name for name in CASES if name not in cases]
-    extra = [name for name in cases if name not in CASES]
+    missing = [name for name in expected if name not in cases]
+    extra = [name for name in cases if name not in expected]
     if missing or extra:
-        raise MeasureError(f"cases missing: {', '.join(missing) or 'none'}; unknown: {', '.join(extra) or 'none'}")
+        raise MeasureError(f"part {part}: cases missing: {', '.join(missing) or 'none'}; "
+                           f"unknown: {', '.join(extra) or 'none'}")
     failures = int(number(single(r"^failures = (\S+)$", text, "failures"), "failures"))
     if failures != sum(cases.values()):
         raise MeasureError(f"failures = {failures}, but the cases failed {sum(cases.values())} checks")
-    # The lock figures are none when the 27 C case found no lock, which that case counts as a failure
-    found = {}
-    for name in FIGURES:
+    figures = {}
+    for name in PRINTED:
         value = single(rf"^figure {name} = (\S+)$", text, name)
-        if value == "none" and name != "tracking_moves" and cases["lock_typical"] > 0:
-            continue
-        found[name] = number(value, name)
+        if value == "none" and name in LOCK_FIGURES and cases["lock_typical"] > 0:
+            figures[name] = None
+        else:
+            figures[name] = number(value, name)
+    errors = {}
+    for name, value in re.findall(r"^glitch (\S+) error_pct = (\S+)$", text, flags=re.M):
+        if name not in GLITCH_CASES or name not in expected:
+            raise MeasureError(f"a glitch error line names the case {name}, which part {part} does not run")
+        if name in errors:
+            raise MeasureError(f"case {name} has two glitch error lines")
+        errors[name] = abs(number(value, f"glitch error of {name}"))
+    bands = {}
+    for name, value in re.findall(r"^band (\S+) = (\S+)$", text, flags=re.M):
+        if name not in expected:
+            raise MeasureError(f"a band line names the case {name}, which part {part} does not run")
+        value = number(value, f"band of {name}")
+        if value < 0 or value != int(value):
+            raise MeasureError(f"band of {name} = {value} is not a count")
+        bands[name] = max(bands.get(name, 0), int(value))
+    if cases["lock_typical"] == 0 and "lock_typical" not in bands:
+        raise MeasureError(f"the 27 C lock of part {part} passed without a band line")
+    return {"failures": failures, "cases": cases, "figures": figures, "errors": errors, "bands": bands}
+
+
+def parse_bench(texts):
+    """Failed checks, each case's verdict and the figures, from the whole bench's log or its parts' logs.
+
+    texts is one log of the whole bench, or a mapping from each of PARTS to its log. A case that
+    every part runs counts the failed checks of all of them. The parts' 27 C locks are one run
+    each of the same start, so they must give the same lock figures; the moves add up.
+    """
+    if isinstance(texts, str):
+        texts = {"all": texts}
+    if set(texts) != {"all"} and set(texts) != set(PARTS):
+        raise MeasureError(f"the bench's logs are of {', '.join(sorted(texts)) or 'nothing'}, "
+                           f"not of the whole bench or of {', '.join(PARTS)}")
+    runs = {part: read_part(text, part) for part, text in texts.items()}
+    cases = {}
+    for run in runs.values():
+        for name, failed in run["cases"].items():
+            cases[name] = cases.get(name, 0) + failed
+    failures = sum(run["failures"] for run in runs.values())
+
+    found = {}
+    for name in LOCK_FIGURES:
+        values = {run["figures"][name] for run in runs.values()}
+        if len(values) != 1:
+            raise MeasureError(f"the parts' 27 C locks disagree on {name}: {sorted(map(str, values))}")
+        value = values.pop()
+        if value is not None:
+            found[name] = value
+    found["tracking_moves"] = sum(run["figures"]["tracking_moves"] for run in runs.values())
+
+    errors = {name: error for run in runs.values() for name, error in run["errors"].items()}
+    silent = [name for name in GLITCH_CASES if cases[name] == 0 and name not in errors]
+    if silent:
+        raise MeasureError(f"glitch cases that passed without an error line: {', '.join(silent)}")
+    if errors:
+        worst = max(errors, key=errors.get)
+        found["glitch_lock_error_pct"], found["glitch_case"] = errors[worst], worst
+    bands = {}
+    for run in runs.values():
+        for name, band in run["bands"].items():
+            bands[name] = max(bands.get(name, 0), band)
+    if bands:
+        widest = max(bands, key=bands.get)
+        found["tracking_band_counts"], found["band_case"] = bands[widest], widest
     return {"failures": failures, "cases": cases, **found}
 
 
@@ -120,8 +211,8 @@ def icarus(command, folder, log):
     return text
 
 
-def simulate(bench, parameter_file, folder, name, plusargs=()):
-    """Compile bench with the model and the controller, run it, and return what it printed."""
+def compile_bench(bench, parameter_file, folder, name):
+    """Compile bench with the model and the controller; return its image and its log."""
     folder = Path(folder).resolve()
     parameter_file = Path(parameter_file).resolve()
     if not parameter_file.is_file():
@@ -129,14 +220,52 @@ def simulate(bench, parameter_file, folder, name, plusargs=()):
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     log.write_text("")
-    print(f"run {name}", flush=True)
     icarus(["iverilog", "-g2012", "-o", str(image), f'-DMODEL_PARAMETERS="{parameter_file}"',
             str(bench), *map(str, RTL)], folder, log)
-    return icarus(["vvp", "-n", str(image), *plusargs], folder, log)
+    return image, log
+
+
+def simulate(bench, parameter_file, folder, name, plusargs=()):
+    """Compile bench with the model and the controller, run it, and return what it printed."""
+    print(f"run {name}", flush=True)
+    image, log = compile_bench(bench, parameter_file, folder, name)
+    return icarus(["vvp", "-n", str(image), *plusargs], image.parent, log)
+
+
+def simulate_parts(bench, parameter_file, folder, name):
+    """Compile bench once and run each of PARTS side by side, one vvp each; return their logs' texts."""
+    image, _ = compile_bench(bench, parameter_file, folder, name)
+    runs = {}
+    for part in PARTS:
+        log = image.parent / f"{name}_{part}.log"
+        print(f"run {name} part {part}", flush=True)
+        stream = open(log, "w")
+        try:
+            process = subprocess.Popen(["vvp", "-n", str(image), f"+mode={part}"], cwd=image.parent, stdout=stream,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            stream.close()
+            for started, other, _ in runs.values():
+                started.kill()
+                started.wait()
+                other.close()
+            raise MeasureError("vvp is not installed") from None
+        runs[part] = (process, stream, log)
+    texts, trouble = {}, []
+    for part, (process, stream, log) in runs.items():
+        code = process.wait()
+        stream.close()
+        texts[part] = log.read_text(errors="replace")
+        if code != 0 or TROUBLE.search(texts[part]):
+            print(texts[part][-3000:], file=sys.stderr)
+            trouble.append(f"part {part} exit code {code}, see {log}")
+    if trouble:
+        raise MeasureError(f"vvp failed: {'; '.join(trouble)}")
+    return texts
 
 
 def run_bench(parameter_file, folder):
-    return parse_bench(simulate(BENCH, parameter_file, folder, "calibration_tb"))
+    return parse_bench(simulate_parts(BENCH, parameter_file, folder, "calibration_tb"))
 
 
 def run_reset(parameter_file, folder):

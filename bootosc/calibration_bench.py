@@ -1,6 +1,7 @@
 """Calibration controller bench on the real-number model"""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import calibration, model_params, post
@@ -14,10 +15,10 @@ def simulate_parameters(folder):
     process = post.setting("PROCESS")
     if process != "tt":
         raise MeasureError(f"the parameters must come from the typical corner, and signoff gave process {process}")
-    sets = []
-    for temperature in TEMPERATURES:
-        print(f"block benches at {temperature:g} C", flush=True)
-        sets.append(model_params.measure(folder, temperature=temperature))
+    # The three temperatures run side by side, one ngspice run each, in files named by temperature
+    print(f"block benches at {', '.join(f'{one:g}' for one in TEMPERATURES)} C, side by side", flush=True)
+    with ThreadPoolExecutor(max_workers=len(TEMPERATURES)) as pool:
+        sets = list(pool.map(lambda temperature: model_params.measure(folder, temperature=temperature), TEMPERATURES))
     parameter_file = folder / "model_parameters.txt"
     model_params.write_file(parameter_file, sets)
     for one in sets:
@@ -36,6 +37,11 @@ def figures(folder, parameter_file=None):
     bench = calibration.run_bench(parameter_file, folder)
     for name, failed in bench["cases"].items():
         print(f"case {name}: {'pass' if failed == 0 else f'{failed} failed checks'}", flush=True)
+    if "glitch_case" in bench:
+        print(f"worst glitch: {bench['glitch_lock_error_pct']:.3f}% from 50 MHz in case {bench['glitch_case']}",
+              flush=True)
+    if "band_case" in bench:
+        print(f"widest band: {bench['tracking_band_counts']} counts in case {bench['band_case']}", flush=True)
     reset = calibration.run_reset(parameter_file, folder)
     print(f"reset test: {reset['samples']} samples", flush=True)
 

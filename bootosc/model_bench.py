@@ -49,16 +49,36 @@ def frequency_error_pct(model_period, osc_period):
     return abs(osc_period / model_period - 1) * 100
 
 
-def run_model(folder, parameter_file, temperature):
-    """Compile and run the model testbench in Icarus; a failed step raises MeasureError."""
-    image = folder / "model_tb.vvp"
-    log = folder / "model_tb.log"
+def model_first_edge_ns(log):
+    """The first edge after enable or wake-up that the model testbench prints."""
+    found = re.findall(r"(?m)^first_edge_ns = (\S+)$", log)
+    if len(found) != 1:
+        raise MeasureError(f"the model testbench printed {len(found)} first edges, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"the model testbench printed first_edge_ns = {found[0]}") from None
+    if not value > 0:
+        raise MeasureError(f"the model testbench printed a first edge at {found[0]} ns")
+    return value
+
+
+def run_model(folder, parameter_file, temperature, wake_ns=None):
+    """Compile and run the model testbench in Icarus, and return its log; a failed step raises MeasureError.
+
+    With wake_ns the model starts in power-down with en high, and pd falls at 5 ns.
+    """
+    name = "model_tb" if wake_ns is None else "model_wake_tb"
+    image = folder / f"{name}.vvp"
+    log = folder / f"{name}.log"
+    wake = [] if wake_ns is None else ["-Pmodel_tb.POWER_DOWN=1", f"-Pmodel_tb.WAKE_NS={wake_ns:.6f}"]
+    stop_ns = STOP_NS + (wake_ns or 0.0)
     compile_command = ["iverilog", "-g2012", "-o", str(image), f'-DPARAMETER_FILE="{parameter_file}"',
                        f"-Pmodel_tb.CODE={CODE}", f"-Pmodel_tb.TEMPERATURE_C={temperature:.6g}",
                        f"-Pmodel_tb.FIRST_EDGE={FIRST_EDGE}", f"-Pmodel_tb.LAST_EDGE={LAST_EDGE}",
-                       f"-Pmodel_tb.STOP_NS={STOP_NS:.1f}",
+                       f"-Pmodel_tb.STOP_NS={stop_ns:.1f}", *wake,
                        str(spice.ROOT / "benches" / "model_tb.sv"), str(spice.ROOT / "rtl" / "boot_osc_model.sv")]
-    print("run model_tb", flush=True)
+    print(f"run {name}", flush=True)
     text = ""
     for command in (compile_command, ["vvp", "-n", str(image)]):
         try:
@@ -70,7 +90,13 @@ def run_model(folder, parameter_file, temperature):
         if done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR|.*: error:)", done.stdout + done.stderr):
             print(text[-3000:], file=sys.stderr)
             raise MeasureError(f"{command[0]} failed; see {log}")
-    return model_period_s(text)
+    return text
+
+
+def wake_ns(folder, header):
+    """The bias tree's restart time at this corner, from power-down release to its ready output."""
+    text = spice.run(spice.block_deck(spice.ROOT / "benches" / "bias_restart.sp", header), folder, "bias_restart")
+    return model_params.printed(text, "ready_ns")
 
 
 def calibration_lock(parameter_file, folder):
@@ -90,7 +116,7 @@ def figures(folder):
     model_params.write_file(parameter_file, [parameters])
 
     # Run the model and the whole oscillator at code 8
-    model = run_model(folder, parameter_file, temperature)
+    model = model_period_s(run_model(folder, parameter_file, temperature))
     spice.run(trim_bench.deck(spice.header(), [(CODE, "osc.txt")], STOP_NS, "whole oscillator for the model"), folder, "osc")
     osc = osc_period_s(folder / "osc.txt", vdd)
 
@@ -110,6 +136,11 @@ def figures(folder):
         "c_code15_pf": parameters.capacitance_f[15] * 1e12,
     }
     found |= calibration_lock(parameter_file, folder)
+
+    # Wake the model from power-down after the bias tree's restart time
+    wake = wake_ns(folder, spice.header())
+    found["wake_ready_ns"] = wake
+    found["wake_first_edge_ns"] = model_first_edge_ns(run_model(folder, parameter_file, temperature, wake))
     return found
 
 

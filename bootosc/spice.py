@@ -37,6 +37,22 @@ def bench_body(deck):
     return "\n".join(kept)
 
 
+def block_deck(path, header_text):
+    """A block bench deck with its netlist includes replaced by the corner's header and netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such deck")
+    deck = path.name
+    text = path.read_text()
+    title, _, body = text.partition("\n")
+    body, count = re.subn(r"(?im)^\.include\s+\S*build/netlist/\S+\s*$", "", body)
+    if count == 0:
+        raise MeasureError(f"{deck} includes no leaf netlist to replace")
+    if re.search(r"(?im)^\.include\b", body):
+        raise MeasureError(f"{deck} includes a file that the corner's netlist does not replace")
+    return "\n".join([title, header_text, f'.include "{setting("NETLIST")}"', body])
+
+
 def header(temp=None, vdd=None):
     """signoff's header for this corner, with the temperature or supply moved where asked."""
     text = Path(setting("HEADER")).read_text()

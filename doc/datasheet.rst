@@ -1,7 +1,7 @@
 Boot oscillator datasheet
 =========================
 
-The boot oscillator is a 50 MHz two-capacitor relaxation oscillator in IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply and -40 to 105 C. It is the fail-safe and boot clock of an application processor. A calibration controller searches the 4-bit trim code once after power-on against a 32.768 kHz reference and then tracks it, so the clock stays within 1% of 50 MHz at lock and within 3% over supply and temperature. The same code can instead be set once in production at 1.2 V and 27 C.
+The boot oscillator is a 50 MHz two-capacitor relaxation oscillator in IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply and -40 to 105 C. It is the fail-safe and boot clock of an application processor. A calibration controller searches the 4-bit trim code once after power-on against a 32.768 kHz reference and then tracks it, so the clock stays within 1% of 50 MHz at lock and within 3% over supply and temperature. The same code can instead be set once in production at 1.2 V and 27 C. A power-down input ``pd`` turns the IP off to 0.29 uA at typical, and after ``pd`` falls the first clock edge comes within 0.32 us at every corner.
 
 A cascoded PMOS mirror copies five times the 20 uA reference current into two timing nodes. While one node charges, the other is held at ground by its reset switch. When the charging node passes the 0.70 V reference, its comparator sets a NAND latch of kit cells, which swaps the two nodes. Each half-period is the ramp time C·(0.70 V - V0)/I plus the loop delay from the crossing to the reset switch. The comparators are continuous-time chains after Analysis and Design of Continuous-Time Comparator (T. Miki, IEICE Transactions on Electronics, 2021), sections 3 to 5. Two NMOS preamplifier stages with rppd loads amplify the slope of the ramp, so the extracted comparator takes about 0.79 ns of the 10 ns half-period at typical and moves by less than 0.09 ns from -40 to 105 C.
 
@@ -35,6 +35,10 @@ The oscillator:
      - input
      - CMOS
      - high to run; a falling ``en`` stops ``clk`` low after the current high phase
+   * - ``pd``
+     - input
+     - CMOS
+     - high for power-down; the bias tree and both comparators are off, ``iref`` is sunk to ``vss`` and ``clk`` is low after the current high phase
    * - ``trim3`` to ``trim0``
      - input
      - CMOS
@@ -79,9 +83,11 @@ With ``en`` low both timing nodes are held at ground and the latch rests in phas
 Calibration after power-on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Assert ``rst_n`` once at power-on and enable the oscillator. The controller counts ``clk`` cycles over windows of four ``ref_clk`` periods (122 us, 6,104 cycles at 50 MHz, one count is 0.016%). It starts from code 8 and decides one bit per window, from bit 3 down, keeping a bit while the count with it set is above 6,104, because more code gives a lower frequency. It then measures the neighbouring code, keeps whichever count is nearer 6,104, and raises ``locked``. The two counts of that check give the local trim step. The first reference edge after reset or enable only opens the next window, so the first lock comes 654 us after the release of ``rst_n`` at every corner (runs ``ext_model_NAME`` and ``ext_calibration``).
+Assert ``rst_n`` once at power-on and enable the oscillator. The controller counts ``clk`` cycles over windows of four ``ref_clk`` periods (122 us, 6,104 cycles at 50 MHz, one count is 0.016%). It starts from code 8 and decides one bit at a time, from bit 3 down, keeping a bit while the count with it set is above 6,104, because more code gives a lower frequency. Each decision takes two windows at the same code whose counts agree within 4 counts, and a third when they do not. It then measures the neighbouring code the same way, keeps whichever count is nearer 6,104, and raises ``locked``. The two counts of that check give the local trim step, which is accepted only between 74 and 115 counts (1.2 to 1.9% of the target) and measured again otherwise. The first reference edge after reset or enable only opens the next window, so the first lock comes 1,272 us after the release of ``rst_n`` (10 windows and the opening edge) at every corner (runs ``ext2_model`` and ``ext2_calibration``).
 
-After lock the controller keeps counting. When a window's count is off by more than half the local step plus two counts, the code moves by one toward 6,104, and it saturates at 0 and 15. Every code change happens at a rising ``clk`` edge, when the node that the edge releases starts its ramp, so a move disturbs one half-period by at most one step.
+After lock the controller keeps counting. When a window's count is off by more than the band, half the local step plus two counts and at most 58 counts, the code moves by one toward 6,104, and it saturates at 0 and 15. Every code change happens at a rising ``clk`` edge, when the node that the edge releases starts its ramp, so a move disturbs one half-period by at most one step.
+
+The controller does not trust a window that the reference has spoiled. It compares every reference period of a window with the window's first, and discards the window if any differs by more than 4 counts, so a runt, a missing edge or an extra edge on ``ref_clk`` costs one or two windows and never moves the code. If no reference edge comes for 2.125 nominal periods, ``locked`` falls, the window is discarded and the code is held. When the reference returns, the first window is discarded, and ``locked`` rises again after a good one.
 
 The controller is reset at power-on only, and it holds its code across every disable because its flip-flops stop with ``clk``. A window that spans a disable is discarded. Each enable after lock therefore starts at the locked code, and the start-up rows hold there too (rows ``startup_first_edge_held`` and ``startup_settling_held`` below, at code 2).
 
@@ -92,10 +98,61 @@ Loss of the reference current
 
 If the 20 uA into ``iref`` stops, the pin's own capacitance discharges through the bench source's 10 Mohm, and the charging current falls slowly with it. ``clk`` keeps running with full-swing edges, but its period stretches from 20.5 ns to 32 ns within 100 ns and to 645 ns after about 2.5 us. The last edge came 2.69 us after the loss, and ``clk`` then rested high. When the current returns, the first rising edge follows after 172 ns, a few periods run up to 19% fast (17.2 ns) while the bias tree and the comparator tails settle, and every period is within 1% of the final one 352 ns after the return (``iref_loss`` bench, 3 us loss at typical, run ``ext_iref_loss_typ``). The controller was not simulated with this loss. By its design a tracking controller reads a slow window while the current is lost and lowers the code by one step a window, then raises it again once the clock has returned.
 
+Modes
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - ``pd``
+     - ``en``
+     - ``clk``
+     - Supply current from ``vdd``, tt, ss, ff
+     - Back to running
+   * - run
+     - 0
+     - 1
+     - 50 MHz
+     - 0.981, 0.942, 1.015 mA (``ext2_osc``)
+     - -
+   * - standby
+     - 0
+     - 0
+     - low
+     - 944, 914, 966 uA (``ext2_pd``)
+     - first edge 10.54, 11.69, 9.59 ns after ``en`` rises (``ext2_osc``)
+   * - power-down, reference source off
+     - 1
+     - either
+     - low
+     - 0.29, 0.22, 3.43 uA (``ext2_pd``)
+     - first edge 258, 312, 253 ns after ``pd`` falls, every period from 2 us within 0.028, 0.040, 0.025% of the final frequency (``ext2_wake``)
+   * - power-down, reference source on
+     - 1
+     - either
+     - low
+     - 20.30, 20.22, 23.85 uA (``ext2_pd``)
+     - as above
+
+The currents include the 20 uA reference where it flows, since the bench draws it from ``vdd``. Standby saves little, because the bias tree and both comparators stay on so that an enable is a release and not a start-up. The two comparators take about 340 uA each, both charging legs run 100 uA each into their reset switches, and the reference and cascode legs take about 40 uA. Use power-down when the clock is not needed for longer than a wake-up.
+
+In power-down the bias tree sinks ``iref`` to ``vss``, pulls its PMOS gates to ``vdd`` and ``vbn`` to ``vss``, so both comparators are off. Both nodes are held in reset, and ``clk``, ``arm_a`` and ``arm_b`` are low. Turn the reference source off in power-down if you can, since the pin otherwise sinks its 20 uA. The power-down current is measured in a transient that powers down a running oscillator and turns the source off 90 ns later, averaged from 1.5 to 2 us (``pd_current`` bench). At ff, 1.32 V, 105 C the bias tree takes 0.38 uA of it (``bias_tree``, run ``ext2_short``) and the latch 0.49 uA (``phase_latch``, same run, 1 Gohm node shunts included), and the rest, about 2.5 uA, was not split further by block.
+
+A rising ``pd`` acts like a falling ``en``. The high phase finishes, the latch rests in phase B, and only then is the bias removed, so no ``clk`` pulse is cut short. With ``pd`` rising at eight phases an eighth of a period apart, the shortest ``clk`` pulse is 10.17, 11.10 and 9.32 ns (tt, ss, ff) and ``clk`` is low 8.92, 9.80 and 8.16 ns after ``pd`` rises at the latest (``pd_disable``, run ``ext2_pd``). If ``clk`` rests high because the reference current was lost, a timer in the latch forces phase B about 30 ns after ``pd`` rises (29.1 ns at tt and 32.4 ns at ss in the same bench). At ff the unbiased comparator's output leaks high and ends the high phase by itself, so ``clk`` is already low when ``pd`` rises in that case. The latch's own bench forces the timeout at all three corners (27.6 ns at ff).
+
+When ``pd`` falls, the bias tree restarts from the reference current through a fast-start path, which the bias itself releases at 90% of the charging current by raising ``bias_ready``. The latch then releases node b, and the first rising edge follows one ramp later. The charging current is within 0.1% of its final value 0.48 to 0.77 us after ``pd`` falls (``bias_restart``, run ``ext3_restart``), and every period from 0.6 us on is within 1% of the final frequency.
+
+.. figure:: plots/wake_up.png
+
+   Frequency error of each period after ``pd`` falls with ``en`` high, against the frequency of a run without power-down, at the three corners (``wake`` bench, run ``ext2_wake``, drawn by ``scripts/plot_datasheet.py wake``).
+
+``en`` may stay high through power-down, and the first edge then follows the wake-up. With ``en`` low through the wake-up, the first edge comes within 50 ns of ``en`` rising once ``bias_ready`` is high, about 0.3 us after ``pd`` falls. Drive the calibration controller's ``en`` low while ``pd`` is high (for instance with ``en`` and not ``pd``), so that it discards the window that spans the power-down. It holds its code through power-down, as through a disable.
+
 Results
 -------
 
-The table gives each row of the specification at the three sign-off corners. The process corners carry their passive corners (wcs at ss, bcs at ff). The runs are ``signoff sim signoff/boot_osc.toml BENCH --corner NAME -j 1 --out build/runs/main/RUN``, one bench at one corner, made on the netlists of this revision; the last column names RUN, with NAME for the corner. ``make layout`` made the comparator's extraction that they simulate, and ``make datasheet-runs`` repeats the runs behind the curves, the model and the calibration.
+The table gives each row of the specification at the three sign-off corners. Runs named ``ext2_...`` were made on this revision. Runs named ``ext_...``, ``cmp_...``, ``sch_...`` and ``crossings/...`` were made on the revision before power-down and the mirror-gate filter, whose comparator, timing capacitor and static bias devices are the same; they are kept where this revision was not run again (the comparator's delay and offset, the plots of trim and temperature, the spare codes, the error budget and the crossings), and ``make datasheet-runs`` repeats them. The process corners carry their passive corners (wcs at ss, bcs at ff). The runs are ``signoff sim signoff/boot_osc.toml BENCH --corner NAME -j 1 --out build/runs/main/RUN``, one bench at one corner, made on the netlists of this revision; the last column names RUN, with NAME for the corner. ``make layout`` made the comparator's extraction that they simulate, and ``make datasheet-runs`` repeats the runs behind the curves, the model and the calibration.
 
 .. list-table::
    :header-rows: 1
@@ -109,32 +166,32 @@ The table gives each row of the specification at the three sign-off corners. The
      - Run
    * - frequency at code 8
      - 47.5 to 52.5 MHz at tt, 40 to 62.5 MHz at every corner
-     - 48.85 MHz
+     - 48.86 MHz
      - 44.60 MHz
-     - 53.40 MHz
+     - 53.39 MHz
      - extracted
-     - ``ext_osc_NAME``
+     - ``ext2_osc``
    * - error at the best code, 1.2 V, 27 C
      - at most 1%
-     - 0.64% (code 7)
-     - 0.29% (code 2)
-     - 0.49% (code 12)
+     - 0.70% (code 7)
+     - 0.35% (code 2)
+     - 0.42% (code 12)
      - extracted
-     - ``ext_trim_NAME``
+     - ``ext2_trim``
    * - largest trim step
      - at most 2%
      - 1.80%
      - 1.82%
      - 1.77%
      - extracted
-     - ``ext_trim_NAME``
+     - ``ext2_trim``
    * - drift at the best code over supply and temperature
      - at most 3%
-     - 1.82%
+     - 1.81%
      - 2.07%
-     - 1.78%
+     - 1.83%
      - extracted
-     - ``ext_trim_NAME``
+     - ``ext2_trim``
    * - comparator delay at 80 V/us, worst of -40, 27 and 105 C
      - at most 1.2 ns
      - 0.838 ns
@@ -144,55 +201,55 @@ The table gives each row of the specification at the three sign-off corners. The
      - ``cmp_ext_NAME`` (comparator chapter)
    * - duty cycle
      - 47 to 53%
-     - 50.43%
-     - 50.63%
+     - 50.42%
+     - 50.62%
      - 50.36%
      - extracted
-     - ``ext_osc_NAME``
+     - ``ext2_osc``
    * - first full-swing edge after enable
      - at most 50 ns
-     - 10.48 ns
-     - 11.58 ns
-     - 9.54 ns
+     - 10.54 ns
+     - 11.69 ns
+     - 9.59 ns
      - extracted
-     - ``ext_osc_NAME``
+     - ``ext2_osc``
    * - worst cycle from the tenth on, against the final frequency
      - at most 1%
-     - 0.016%
-     - 0.011%
-     - 0.027%
+     - 0.032%
+     - 0.041%
+     - 0.025%
      - extracted
-     - ``ext_osc_NAME``
+     - ``ext2_osc``
    * - comparator offset sigma, 30 fixed-seed samples
      - at most 3 mV
-     - 2.14 mV
+     - 1.78 mV
      - not sampled
      - not sampled
      - schematic
-     - ``sch_offset_typ``
+     - ``ext2_sch_offset``
    * - supply current, reference included
      - at most 1.1 mA at tt
-     - 0.980 mA
+     - 0.981 mA
      - 0.942 mA
-     - 1.014 mA
+     - 1.015 mA
      - extracted
-     - ``ext_osc_NAME``
+     - ``ext2_osc``
    * - model against transistors, frequency at code 8
      - at most 2%
-     - 0.143%
-     - 0.174%
-     - 0.132%
+     - 0.108%
+     - 0.125%
+     - 0.089%
      - model and extracted
-     - ``ext_model_NAME``
+     - ``ext2_model``
    * - period jitter, estimate from .noise (stretch)
      - at most 5 ps rms
-     - 10.2 ps
-     - 9.92 ps
-     - 10.7 ps
+     - 8.38 ps
+     - 7.95 ps
+     - 9.18 ps
      - extracted, estimate
-     - ``ext_jitter_NAME``
+     - ``ext2_jitter``
 
-The offset row is the specification's, on the schematic (``--schematic``). ``signoff run`` simulates the same bench on the extraction, because the configuration gives the comparator's layout; that run (``ext_offset_typ``) gives 1.83 mV, from -5.73 to 2.11 mV. The extraction lists the devices in another order, so its 30 samples are other draws; the two sigmas differ by 15%, near the 13% standard error of a sigma from 30 samples.
+The offset row is the specification's, on the schematic (``--schematic``, run ``ext2_sch_offset``, 1.78 mV from -5.89 to 3.39 mV). ``signoff run`` simulates the same bench on the extraction, because the configuration gives the comparator's layout, and that run gives 2.98 mV from -6.32 to 4.02 mV (``ext2_typonly``), 0.7% under the 3 mV limit. The two lists of devices differ in order and length, so the 30 samples of each run are other draws. On the revision before power-down the same bench gave 2.14 mV on the schematic and 1.83 mV on the extraction, with a bias tree of fewer devices ahead of the comparator in the deck. Four sigmas from 30 samples each spread from 1.78 to 2.98 mV, wider than the 13% standard error of one such sigma would suggest, so the true sigma lies near 2.2 mV but was not pinned down; more samples were not run.
 
 .. figure:: plots/trim.png
 
@@ -353,68 +410,117 @@ The project holds these rows of its own:
    * - shortest ``clk`` pulse while ``en`` falls at eight phases an eighth of a period apart
      - at least 8 ns
      - 10.16 ns
-     - 11.08 ns
+     - 11.09 ns
      - 9.31 ns
      - extracted
-     - ``ext_disable_NAME``
+     - ``ext3_rd``
    * - start of steady oscillation from both nodes at 1 V, either latch state
      - at most 100 ns
-     - 22.29 ns
-     - 24.14 ns
+     - 22.10 ns
+     - 23.55 ns
      - 20.38 ns
      - extracted
-     - ``ext_recovery_NAME``
+     - ``ext3_rd``
    * - change of the charging current when the comparators are armed in turn at 50 MHz
      - at most 0.2%
-     - below 0.00001%
+     - 0.00003%
      - 0.00001%
-     - 0.00001%
+     - 0.00002%
      - extracted
-     - ``ext_arming_NAME``
+     - ``ext2_short``
    * - duty cycle at code 8 in every one of 8 fixed-seed mismatch samples
      - 47 to 53%
-     - 50.27 to 50.52% (sigma 0.081%)
+     - 50.22 to 50.44% (sigma 0.075%)
      - not sampled
      - not sampled
      - extracted
-     - ``ext_duty8_typ``
+     - ``ext2_typonly``
    * - first full-swing edge after enable at code 2, held from an earlier lock
      - at most 50 ns
-     - 9.50 ns
-     - 10.51 ns
-     - 8.66 ns
+     - 9.56 ns
+     - 10.62 ns
+     - 8.71 ns
      - extracted
-     - ``ext_osc_held_NAME``
+     - ``ext2_osc_held``
    * - worst cycle from the tenth on at code 2, held from an earlier lock
      - at most 1%
-     - 0.016%
      - 0.012%
-     - 0.025%
+     - 0.016%
+     - 0.007%
      - extracted
-     - ``ext_osc_held_NAME``
+     - ``ext2_osc_held``
    * - charging current of leg a, and of leg b, into 0.35 V
      - 95 to 105 uA
-     - 99.61 uA, 99.61 uA
-     - 99.60 uA, 99.60 uA
-     - 99.56 uA, 99.56 uA
+     - 99.65 uA, 99.65 uA
+     - 99.63 uA, 99.63 uA
+     - 99.57 uA, 99.57 uA
      - schematic (bias tree)
-     - ``ext_bias_tree_NAME``
+     - ``ext2_short``
    * - calibration error from 50 MHz after lock, controller on the model with the corner's parameters
      - at most 1%
-     - 0.757% (code 6)
-     - 0.071% (code 1)
-     - 0.528% (code 12)
+     - 0.797% (code 6)
+     - 0.123% (code 1)
+     - 0.524% (code 12)
      - model
-     - ``ext_model_NAME``
+     - ``ext2_model``
+   * - ``vdd`` current in power-down, reference source off (``pd_current``, typical only, and ``pd_current_corners``)
+     - at most 1 uA at tt, 10 uA at every corner
+     - 0.29 uA
+     - 0.22 uA
+     - 3.43 uA
+     - extracted
+     - ``ext2_pd``
+   * - ``pd`` falling to the first full-swing ``clk`` edge, ``en`` high (``wake_first_edge``)
+     - at most 1 us
+     - 258 ns
+     - 312 ns
+     - 253 ns
+     - extracted
+     - ``ext2_wake``
+   * - worst period from 2 us after ``pd`` falls, against the final frequency (``wake_settled``)
+     - at most 1%
+     - 0.028%
+     - 0.040%
+     - 0.025%
+     - extracted
+     - ``ext2_wake``
+   * - shortest ``clk`` pulse while ``pd`` rises at eight phases an eighth of a period apart (``pd_min_pulse``)
+     - at least 8 ns
+     - 10.17 ns
+     - 11.10 ns
+     - 9.32 ns
+     - extracted
+     - ``ext2_pd``
+   * - ``pd`` rising to ``clk`` low, running and with the reference current lost (``pd_stop``)
+     - at most 60 ns
+     - 29.1 ns
+     - 32.4 ns
+     - 8.16 ns
+     - extracted
+     - ``ext2_pd``
+   * - worst error from 50 MHz after lock over the glitch cases, model at typical (``glitch_lock_error``)
+     - at most 1%
+     - 0.797% (every glitch case locks at code 6)
+     -
+     -
+     - model
+     - ``ext2_calibration``
+   * - largest tracking band over every case of the calibration bench (``tracking_band``)
+     - at most 58 counts
+     - 51 counts
+     -
+     -
+     - model
+     - ``ext2_calibration``
    * - frequency spread at code 8 over the same samples (printed only)
      - no limit
-     - sigma/mean 1.43%, 47.28 to 49.22 MHz
+     - sigma/mean 1.84%, 47.65 to 50.37 MHz
      - not sampled
      - not sampled
      - extracted
-     - ``ext_duty8_typ``
+     - ``ext2_typonly``
 
-In the disable runs the eight drops fall at 0.069, 0.194 and so on to 0.944 of a period at typical, and span 0.873 to 0.874 of a period at all three corners. The duty cycle under mismatch is set by the two comparators' offsets, the two timing capacitors and the two charging legs, and it stays within 0.6% of 50%. The frequency spread of 1.43% is the spread that the production trim removes. The configuration samples 8 seeds to keep CI under 30 minutes; a run of 16 (``ext_duty_mismatch_typ``, the same first 8 seeds) gave 50.27 to 50.59% with a sigma of 0.095%, and a spread of 1.34%.
+In the disable runs the eight drops fall at 0.069, 0.194 and so on to 0.944 of a period at typical, and span 0.873 to 0.874 of a period at all three corners. The duty cycle under mismatch is set by the two comparators' offsets, the two timing capacitors and the two charging legs, and it stays within 0.6% of 50%. The frequency spread of 1.84% is the spread that the production trim removes. The configuration samples 8 seeds to keep CI under 30 minutes. On the revision before power-down the same 8 seeds gave 50.27 to 50.52% and a spread of 1.43%, and a run of 16 (``ext_duty_mismatch_typ``) gave 50.27 to 50.59% with a sigma of 0.095%, and a spread of 1.34%. The bias tree now has more devices, which draw their mismatch ahead of the rest of the deck, so the same seeds give other samples of every device, and the two sets of 8 differ by about what 8 samples can tell apart.
 
 Calibration controller
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -429,29 +535,46 @@ The controller's self-checking testbench (``benches/calibration_tb.sv``) runs th
      - Result
    * - ``lock_typical``
      - lock within 1% of 50 MHz at 27 C, every period after lock within 3%
-     - pass: code 6, 0.757%, 654.2 us after reset
+     - pass: code 6, +0.797%, 1,272.4 us after reset
    * - ``warm_up``
-     - lock at -40 C, warm to 105 C over 40 windows and cool back; every period within 3%, each move one code toward the target and followed by a window within half the step plus the count error, and the code within 1% at both ends
-     - pass: lock at code 7 (-0.396%), move to 6 at 31.6 C (-0.845% before, +0.698% after, step 1.590%), 105 C at +0.041%, move back to 7 at 8.1 C (+0.855% before, -0.740% after), -40 C at -0.404%; worst period 0.863% from 50 MHz
+     - lock at -40 C, warm to 105 C over 40 windows and cool back; every period within 3%, each move one code toward the target and followed by a window within the band, and the code within 1% at both ends
+     - pass: lock at code 7 (-0.355%), move to 6 at 38.8 C (-0.868% before, +0.673% after, step 1.588%), 105 C at +0.094%, move back to 7 at 15.3 C (+0.847% before, -0.746% after); worst period 0.860% from 50 MHz
    * - ``disable_mid_window``
      - a disable in the middle of a window changes no code, and the window is discarded
-     - pass: lock at code 6 after 776.2 us
+     - pass: lock at code 6 after 1,386.6 us
    * - ``reset_reference_levels``
      - resets with ``ref_clk`` high and low both lock, to the same code
-     - pass: code 6 after 669.4 and 654.2 us
+     - pass: code 6 after 1,279.8 and 1,264.5 us
    * - ``hold_across_disable``
      - the code is unchanged across a disable after lock
      - pass
+   * - ``runt_window_N``, ``missing_edge_window_N``, ``extra_edge_window_N``, N from 1 to 10
+     - a 20 ns runt, a missing high phase or an extra edge on ``ref_clk`` in each of the ten windows of the search and the neighbour check locks at the code without the glitch, with tracking on
+     - pass, all 30: code 6 at +0.797%, 91.5 to 213.6 us later than without the glitch
+   * - ``runt_tracking``, ``missing_edge_tracking``, ``extra_edge_tracking``
+     - one glitch of each kind after lock moves no code and leaves ``locked`` high
+     - pass: code 6, no change
+   * - ``search_windows_disagree``
+     - the model's temperature jumps from -40 to 105 C between the two windows of the first decision, which then waits for a third window
+     - pass: lock at code 6, +0.102%
+   * - ``reference_stopped``
+     - ``ref_clk`` stops for 2 ms after lock: ``locked`` falls within three reference periods, the code is held, and ``locked`` rises again after the first good window
+     - pass: ``locked`` fell 1.36 reference periods after the stop and rose 174.4 us after the return, at code 6
+   * - ``power_down_mid_window``
+     - ``pd`` rises in the middle of a window after lock, with the controller's ``en`` low while ``pd`` is high: the window is discarded and the code held
+     - pass: code 6 held
    * - ``code_at_rising_edge``
      - every code change falls on a rising ``clk`` edge
-     - pass: 23 changes
+     - pass: 170 changes
    * - reset test (``benches/calibration_reset_tb.sv``)
      - no unknown output after reset, with ``clk`` stopped, after release and through the first windows
-     - pass: 52,306 samples, 0 unknown
+     - pass: 82,575 samples, 0 unknown
 
-The model runs code 6 at 50.38 MHz (+0.76%) and code 7 at 49.59 MHz (-0.82%) at typical, so the controller keeps 6. On the transistors code 6 runs at 50.48 MHz (+0.97%) and code 7 at 49.68 MHz (-0.64%) (``ext_trim_typ_1p20V_27C``), so the model's error of about 0.18% at these codes tips the choice between two codes that both lie within 1%.
+The worst error after lock over the 33 glitch cases is 0.797% (row ``glitch_lock_error``, at most 1%), and the widest band over every case is 51 counts (row ``tracking_band``, at most 58). Every band is more than half the model's step of 94.8 to 97.2 counts, so tracking cannot hunt.
 
-The controller is hardened by the kit's stock OpenROAD flow (``flow/calibration_flow.py``, the ``calibration_flow`` bench) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, a 15 ns clock (66.7 MHz, above the 62.5 MHz that the fast corner reaches at code 0) and a derate of 0.95 early and 1.05 late. Run ``build/runs/flow/sim``:
+The model runs code 6 at +0.797% and code 7 at about -0.78% at typical (from the model's step of 96.3 counts), a tie within the one-count resolution of a window, and the controller keeps 6. On the transistors code 6 runs at 50.45 MHz (+0.90%) and code 7 at 49.65 MHz (-0.70%) (``ext2_trim``), so either code lies within 1%.
+
+The controller is hardened by the kit's stock OpenROAD flow (``flow/calibration_flow.py``, the ``calibration_flow`` bench) with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell libraries, a 15 ns clock (66.7 MHz, above the 62.5 MHz that the fast corner reaches at code 0) and a derate of 0.95 early and 1.05 late. Run ``ext2_calibration_flow``:
 
 .. list-table::
    :header-rows: 1
@@ -462,12 +585,12 @@ The controller is hardened by the kit's stock OpenROAD flow (``flow/calibration_
      - Fast
    * - worst setup slack
      - at least 0 ns
-     - 6.482 ns
-     - 7.243 ns
+     - 6.430 ns
+     - 7.215 ns
    * - worst hold slack
      - at least 0 ns
-     - 0.219 ns
-     - 0.064 ns
+     - 0.226 ns
+     - 0.067 ns
    * - detailed route violations
      - 0
      - 0
@@ -478,11 +601,11 @@ The controller is hardened by the kit's stock OpenROAD flow (``flow/calibration_
      -
    * - cells, fill aside, and their area
      -
-     - 881, 10,523.5 um2
+     - 1,209, 15,421 um2
      -
    * - die
      -
-     - 36,513.5 um2 (about 191 um square, 40% utilisation)
+     - 51,668 um2 (about 227 um square, 40% utilisation)
      -
 
 Both corners read the flow's one nominal RC extraction, because the platform has one set of RC values.
@@ -500,37 +623,70 @@ Model
      - ss, 1.08 V, -40 C
      - ff, 1.32 V, 105 C
    * - I
-     - 99.61 uA
-     - 99.60 uA
-     - 99.56 uA
+     - 99.65 uA
+     - 99.63 uA
+     - 99.57 uA
    * - V_th (offset, ripple)
      - 700.56 mV (-1.31, +1.87 mV)
      - 701.24 mV (-0.46, +1.70 mV)
-     - 698.73 mV (-3.35, +2.07 mV)
+     - 698.72 mV (-3.35, +2.07 mV)
    * - V_0
-     - 8.44 mV
-     - 8.63 mV
-     - 9.46 mV
+     - 8.16 mV
+     - 8.22 mV
+     - 9.30 mV
    * - C at codes 0, 8, 15
-     - 1.135, 1.319, 1.480 pF
-     - 1.229, 1.432, 1.609 pF
-     - 1.040, 1.207, 1.352 pF
+     - 1.134, 1.319, 1.479 pF
+     - 1.229, 1.431, 1.608 pF
+     - 1.040, 1.207, 1.351 pF
    * - t_ramp at code 8
-     - 9.165 ns
-     - 9.959 ns
-     - 8.353 ns
+     - 9.162 ns
+     - 9.954 ns
+     - 8.354 ns
    * - t_loop
-     - 1.082 ns
-     - 1.270 ns
-     - 1.020 ns
+     - 1.081 ns
+     - 1.268 ns
+     - 1.019 ns
    * - frequency at code 8, model and transistors
-     - 48.794, 48.864 MHz
-     - 44.529, 44.607 MHz
-     - 53.348, 53.418 MHz
+     - 48.815, 48.867 MHz (0.108%)
+     - 44.556, 44.611 MHz (0.125%)
+     - 53.345, 53.392 MHz (0.089%)
+   * - wake-up: ``bias_ready`` after ``pd`` falls, from ``bias_restart``
+     - 237 ns
+     - 293 ns
+     - 232 ns
+   * - first edge after ``pd`` falls, model and transistors (``wake``, run ``ext2_wake``)
+     - 247, 258 ns
+     - 304, 312 ns
+     - 241, 253 ns
 
-The runs are ``ext_model_NAME``.
+The runs are ``ext2_model``. The model holds ``clk`` low while ``pd`` is high, and after ``pd`` falls it waits the wake-up time that the model command measures from the ``bias_restart`` block bench at the same corner, then starts like an enable. Its first edge comes 8 to 12 ns before the transistors'. The ``bias_restart`` bench drives the bias tree alone, with stand-ins for the comparator tails and the timing nodes held at 0.35 V, and the model leaves out the latch's delays from ``pd`` to ``bias_off`` and from ``bias_ready`` to the release; which of these makes up the difference was not measured.
 
-The period jitter misses its stretch goal at every corner. The comparator contributes 3.3 ps of the 10.3 ps at typical (2.3 ps at ss and 5.1 ps at ff) and the noise of the charging current over a ramp 9.7 ps, most of it the reference diode and mirror copied five times. A low-pass of rppd and cap_cmim on the mirror gate would filter that noise. It was left out of this revision, because such a filter hides a slow frequency shift from every bench that measures only a few hundred ns.
+The period jitter misses its 5 ps stretch goal at every corner: 8.38 ps at typical, 7.95 ps at ss and 9.18 ps at ff (``jitter``, run ``ext2_jitter``). The comparator gives 3.05, 2.09 and 4.60 ps of it and the noise of the charging current over a ramp 7.81, 7.67 and 7.94 ps. A low-pass on the mirror gate removes most of the reference side's noise, which the 5:1 mirror multiplies. It is 3 kohm of rppd (RFILT) from the reference diode's gate ``pref`` to the output gate ``pgate``, with 14.1 pF of PMOS gate capacitance (MFILT_CAP) from ``pgate`` to ``vdd``, a corner near 2.8 MHz with the output gates. The capacitor returns to ``vdd``, so that the mirror's gate-source voltage does not follow supply noise above the corner. What remains is mostly MP_A's own noise and the filter resistor's, and only more current or a larger gate overdrive in the mirror lowers the first.
+
+The filter resistor's noise is in the estimate. The bench prints the resistor's own contribution from the .noise summary, 17.0 nA of 40.6 nA rms of charging-current noise at typical (17.5% of the power), 19.6% at ss and 15.3% at ff.
+
+Three attempts at 5 ps were made on copies of the netlists before this bias tree was built. Each is a hand run of the ``jitter`` bench at the three corners (runs ``filter_NAME``, ``a2b_NAME`` and ``a3_NAME``, with ``filter_hot`` and ``a3_hot`` at ss, 1.08 V, 105 C, in a working folder that was not kept), and none reached 5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Period jitter, tt, ss, ff
+     - Cost
+   * - 1. filter alone, 9.9 kohm of rppd and 14.4 pF of cap_cmim on the mirror gate
+     - 7.85, 7.36, 8.71 ps (ramp 7.23, 7.06, 7.40 ps)
+     - 9,600 um2 of cap_cmim; supply unchanged (238 uA in the bias tree); charging current +0.08%; the cascode margin at ss, 1.08 V, 105 C stays at -15 mV; the restart needs the fast start
+   * - 2. the filter, with 50% more charging current (legs of 7.5 units) and the comparators' second tails cut from 100 to 60 uA
+     - 7.11, 6.53, 8.31 ps (comparator 3.44, 2.28, 5.40 ps)
+     - bias tree +100 uA and comparators -80 uA, net about +20 uA; the comparator's delay at ss rises from 0.905 to 0.947 ns; the timing capacitors would need 1.5 times their capacitance and the drawn comparator a new layout, so the trim, drift and area rows were not run on it
+   * - 3. the filter, with the mirror's W/L halved for more overdrive, the cascodes doubled and the ``vcas`` diode halved
+     - 7.52, 7.00, 8.43 ps (ramp 6.87, 6.68, 7.07 ps)
+     - cascode margin at ss, 1.08 V, -40 C of 2.4 mV, and at ss, 1.08 V, 105 C of -114 mV, where the peak current falls 0.5%
+   * - built: 3 kohm of rppd and 14.1 pF of PMOS gate capacitance
+     - 8.38, 7.95, 9.18 ps (run ``ext2_jitter``)
+     - 1,600 um2 of gate, about a sixth of the cap_cmim of attempt 1; the charging current settles within 0.1% 0.48 to 0.77 us after the bias restarts
+
+Attempt 2 gave the lowest jitter, but it needs a new comparator layout and new timing capacitors, and it still misses 5 ps at ff, where the comparator alone takes 5.40 ps. Attempt 3 loses the cascode at the hot slow corner. The built filter keeps attempt 1's structure with a smaller resistor, so that the restart settles faster, and a MOS capacitor, which is six times smaller than cap_cmim. A trial of the built filter with 9.9 kohm gave 8.41 ps at typical against 8.57 ps for 3 kohm in the same hand run on the schematic comparator (``build/hand/j9k9_typ`` and ``j3k_typ``), and settled to 0.1% only after 1.47 us at ss (``build/hand/r9k9_slow``), so the smaller resistor costs little. With the comparator at 4.60 ps at ff and MP_A's share bound by the supply row and the headroom, 5 ps is out of reach in this architecture, and the stretch row stays printed with 7.95 to 9.18 ps.
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``jitter`` bench runs two .noise analyses. The comparator is held at its trip point, and its noise at the second preamplifier output from 1 MHz to 100 GHz is integrated and divided by the chain's gain. The charging current is held at 0.35 V, and its noise density from 1 kHz to 100 GHz is weighted by the window of one 9.0 ns ramp, ``(sin(pi f T) / (pi f))^2``, which gives the charge error at the crossing. Each error is divided by the nominal slope of 0.70 V in 9.0 ns, and the two independent crossings of a period add in power.
 
@@ -615,7 +771,7 @@ Across process the charge term dominates, because cap_cmim moves by about 10% be
 Supply current
 --------------
 
-At 1.2 V and 27 C the oscillator draws 0.980 mA from ``vdd`` (``ext_osc_typ_1p20V_27C``, extracted), the 20 uA reference included. The two comparators take about 680 uA of it (339 uA each before the crossing, in the ``comparator`` bench on the extraction with the bias tree), the charging legs 200 uA and the reference and cascode legs 39 uA. The rest is the latch, the reset drivers and the PINV crowbar. The D/S pairs take 120 uA against the 100 uA of the plan, because their tails are whole multiples of the 20 uA diode.
+At 1.2 V and 27 C the oscillator draws 0.981 mA from ``vdd`` (``ext2_osc``, extracted), the 20 uA reference included. The two comparators take about 680 uA of it (339 uA each before the crossing, in the ``comparator`` bench on the extraction with the bias tree), the charging legs 200 uA and the reference and cascode legs 39 uA. The rest is the latch, the reset drivers and the PINV crowbar. The D/S pairs take 120 uA against the 100 uA of the plan, because their tails are whole multiples of the 20 uA diode.
 
 Area
 ----
@@ -635,19 +791,19 @@ The drawn comparator is 41.36 um by 27.75 um, 1,147.7 um2 (``comparator.area_um2
      - 2,940 um2
      - 576 um2 of main plate and 228 um2 of trim units for each timing node, 1,332 um2 for the 2 pF reference decoupling; plate area only
    * - bias tree
-     - about 3,400 um2
-     - 2,274 um2 of gate area in its schematic, times 1.5 for diffusion and wiring
+     - about 6,600 um2
+     - 4,382 um2 of gate area in its schematic, times 1.5 for diffusion and wiring; of the gate area, 1,600 um2 is the filter capacitor MFILT_CAP and 508 um2 the fast-start and power-down devices
    * - phase latch, trim switches, reset switches
      - about 300 um2
      - 16 kit cells and six small NMOS devices a node
    * - calibration controller
-     - about 15,000 um2
-     - 10,523.5 um2 of cells from the flow (run ``build/runs/flow/sim``) at 70% utilisation; the flow's own die at 40% is 36,513.5 um2
+     - about 22,000 um2
+     - 15,421 um2 of cells from the flow (run ``ext2_calibration_flow``) at 70% utilisation; the flow's own die at 40% is 51,668 um2
    * - whole IP
-     - about 24,000 um2
+     - about 34,000 um2
      - sum, before the top level's wiring
 
-The calibration controller is the largest part, since its 881 cells include 66 flip-flops, a 13-bit counter and three 13-bit subtractors.
+The calibration controller is the largest part. Its 1,209 cells hold the window counter, the reference period counter and its check, the pair of counts for agreeing windows, and the subtractors for the error, the step and the band. The mirror-gate filter as cap_cmim would have taken about 9,400 um2 instead of the MOS capacitor's 1,600 um2 of gate.
 
 .. figure:: plots/comparator_layout.png
 
@@ -689,11 +845,19 @@ These budget lines of the plan are missed. None of them is a row of the specific
      - 50 uA each
      - 60 uA each
      - 20 uA more supply current
+   * - step of the charging current when the fast start lets go
+     - at most 0.1%
+     - -0.44% (tt), -0.22% (ss), -0.50% (ff) (``bias_restart``, run ``ext3_restart``)
+     - settles with the filter in about 0.1 us; the current is within 0.1% 0.48 to 0.77 us after the restart, well before the 2 us of the wake-up row
+   * - period jitter estimate (stretch)
+     - at most 5 ps
+     - 8.38 ps (tt), 7.95 ps (ss), 9.18 ps (ff)
+     - out of reach in this architecture after three recorded attempts, see section Model
 
 Crossings
 ---------
 
-``make crossings`` runs the whole oscillator, the comparator and the block benches at nine crossings of transistor, passive, supply and temperature corners, outside CI, with the trim search at the four crossings at 1.2 V and 27 C. The comparator's delay row sweeps -40, 27 and 105 C at every crossing, so its figure is the same at the three temperatures of one process and passive pair. Every row held at every crossing.
+``make crossings`` runs the whole oscillator, the comparator and the block benches at nine crossings of transistor, passive, supply and temperature corners, outside CI, with the trim search at the four crossings at 1.2 V and 27 C. The comparator's delay row sweeps -40, 27 and 105 C at every crossing, so its figure is the same at the three temperatures of one process and passive pair. Every row held at every crossing. The table below was made on the revision before power-down and the mirror-gate filter, and ``make crossings`` was not run again on this one.
 
 .. include:: crossings.rst
 
@@ -719,12 +883,15 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - LVS of the comparator's configuration
    * - ``calibration_window_one_edge_late``
      - the controller's window closes one reference edge late, so every count reads about 25% high
-     - ``calibration_bench`` (13 failed checks, lock at code 15, 11.5% from 50 MHz)
+     - ``calibration_bench`` (90 failed checks in 41 of 42 cases, lock at code 15, 12.0% below 50 MHz, in an Icarus run of the patched controller outside signoff)
+   * - ``pd_pulldown_on_vcas``
+     - the drain of the power-down pull-down MPD_VCASN is labelled ``vcas`` instead of ``vcasn``, so in power-down it fights the ``vcas`` pull-up
+     - ``pd_current`` (176.9 uA at tt and 226.2 uA at ff against 1 uA, ``signoff sim`` of ``pd_current`` on a patched copy, run ``fault_pd``)
 
 What was not run
 ----------------
 
-The offset was sampled at the typical corner only, as the specification's row asks, and the duty cycle under mismatch at the typical corner only. The bias tree, the timing capacitors, the phase latch and the top level are not drawn, so their wiring is the estimated wire loads. The extraction of the comparator is of capacitance only, and wire resistance was not extracted. The calibration controller was run on the model only, never around the transistors, and its lock at the slow and fast corners was run at each corner's own supply and temperature alone. The warm-up runs at the typical corner only. The controller was not simulated through a loss of the reference current. Its routed netlist was not simulated, and the flow's LVS was not run (it fails as installed); the flow's own checks and the timing at two corners are its only sign-off. The model's parameters for another code than 8 assume the loop delay and V_0 of code 8.
+The offset was sampled at the typical corner only, as the specification's row asks, and the duty cycle under mismatch at the typical corner only. The power-down and wake-up benches ran at the three sign-off corners only, not at the crossings, and ``make crossings`` was not run on this revision. The bias tree's fast start, its 90% threshold and the power-down switches were not sampled for mismatch. The bias tree, the timing capacitors, the phase latch and the top level are not drawn, so their wiring is the estimated wire loads. The extraction of the comparator is of capacitance only, and wire resistance was not extracted. The calibration controller was run on the model only, never around the transistors, and its lock at the slow and fast corners was run at each corner's own supply and temperature alone. The warm-up runs at the typical corner only. The controller was not simulated through a loss of the reference current. Its routed netlist was not simulated, and the flow's LVS was not run (it fails as installed); the flow's own checks and the timing at two corners are its only sign-off. The model's parameters for another code than 8 assume the loop delay and V_0 of code 8.
 
 Block chapters
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case worked by hand against the plan, with its severity, the fix that the design carries, and the bench or run that covers it. A second set of cases, found later by reading the plan, follows it, and a third set, from the review of the layout plan and from the drawn comparator and the crossings, is at the end.
+The plan was reviewed before design work by reviewers who had only the specification, the locked limits and the plan. Each finding below is a failing case worked by hand against the plan, with its severity, the fix that the design carries, and the bench or run that covers it. A second set of cases, found later by reading the plan, follows it, a third set, from the review of the layout plan and from the drawn comparator and the crossings, follows that, and a fourth, from the review of the plan beyond the specification and from trying the signed-off design as an integrator, is at the end.
 
 First review
 ------------
@@ -160,3 +160,82 @@ The T cases below are from a review of the plan for the drawn comparator, the mo
      - ``comparator`` on the extraction (``cmp_ext_NAME``, ``cin_ff``) and ``trim`` (``ext_trim_NAME``)
 
 The crossings run found no fault. At each of the nine crossings the whole oscillator oscillates with full-swing edges and meets its rows, the comparator meets 1.2 ns, and the trim search at the four 27 C crossings ends within 0.78% (datasheet, section Crossings, made by ``make crossings``).
+
+Fourth review
+-------------
+
+The U cases below are from a review of the plan beyond the specification (power-down, the mirror-gate filter, the controller against a bad reference and the drawn macro), and the I cases from trying the signed-off design as an integrator would. The drawn macro is not built yet, so its part of the review is open and listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - Standby saved nothing. With ``en`` low the oscillator drew 944 uA against 980 uA running, because both comparators stay on and both charging legs run into the reset switches, and there was no power-down.
+     - serious
+     - A ``pd`` input turns the bias tree and both comparators off. ``iref`` is sunk to ``vss``, every PMOS gate of the bias tree is pulled to ``vdd`` and ``vbn`` to ``vss``, both nodes are held in reset, and ``clk`` and both ``arm`` are low. Standby is unchanged and the datasheet states its draw.
+     - ``pd_current`` at every corner (rows ``pd_current`` and ``pd_current_corners``), 0.29 uA at typical and 3.43 uA at ff with the source off (run ``ext2_pd``)
+   * - I2
+     - A single 20 ns runt on ``ref_clk`` in search window 2 locked the controller at code 4 (+4.1%). The same runt in the neighbour check set the tracking band to 722 counts and turned tracking off until power-on reset, and a stopped reference kept ``locked`` high.
+     - serious
+     - Every reference period of a window is compared with the window's first, and a window with a period off by more than 4 counts is discarded. A search decision takes two agreeing windows at one code. A reference period longer than 2.125 nominal periods drops ``locked``, discards the window and holds the code.
+     - ``calibration`` (33 glitch cases, ``reference_stopped`` and ``power_down_mid_window``; rows ``glitch_lock_error`` and ``tracking_band``, run ``ext2_calibration``)
+   * - I3
+     - In a fresh clone ``make osc`` stopped after 2 s, because the target built the netlists but not the drawn comparator that the bench simulates. ``make size`` and ``make stage-study`` also needed Python packages that nothing installed.
+     - minor
+     - ``osc`` depends on ``layout``, and every target that runs Python depends on the package install.
+     - a fresh clone with an empty HOME: ``make osc`` ran in full (5 min 58 s, 48.86 MHz), ``make size`` (7 s) and ``make stage-study`` (26 s) ran in full, and ``make crossings``, ``make datasheet-runs`` and ``make plots`` were run as ``make -n`` only
+   * - I4
+     - Two locked limit files of the drawn macro were missing from ``signoff/``, so signoff's lock check failed.
+     - minor
+     - Both are copied unchanged. No configuration includes them until the leaves and the macro are drawn.
+     - ``signoff lock`` and the lock check of every ``signoff run``
+   * - U1
+     - Without a fast start the bias restart from power-down took about 2.2 us at ss, 1.08 V, -40 C, because the restart is a chain of slews on ``iref``, ``vcas`` and the filtered mirror gate, and a fixed delay cannot know when the chain is done.
+     - serious
+     - While the bias restarts, copies of ``iref`` drive extra diodes on ``vcas`` and on the reference gate, and a switch bypasses the filter resistor. A half-size replica of the charging mirror, compared with 0.45 of ``iref``, ends the fast start at 90% of the current and raises ``bias_ready``, which releases the latch. The charging current is within 0.1% 0.48 to 0.77 us after ``bias_off`` falls (``bias_restart``, run ``ext3_restart``), and the first edge comes 253 to 312 ns after ``pd`` falls.
+     - ``wake`` at every corner (rows ``wake_first_edge`` and ``wake_settled``, run ``ext2_wake``), and ``bias_restart`` (run ``ext2_bias_restart``)
+   * - U2
+     - A tracking band bound at 2.5% of the target let the calibrated frequency rest outside 1% after a missing reference edge in the neighbour check.
+     - serious
+     - The band is half the step plus two counts and at most 58 counts, and the step is accepted only between 74 and 115 counts (1.2 to 1.9% of the target), or measured again.
+     - ``calibration`` (row ``tracking_band``, 51 counts at most over every case, run ``ext2_calibration``)
+   * - U3
+     - CI would pass 30 minutes with the new benches, since ``make check`` ran the configurations one after another.
+     - serious
+     - The comparator's configuration runs beside the whole oscillator's on one core of its own, every new bench has its measured time beside it in the configuration, and the wake-up bench stops about ten cycles after its 2 us mark and takes the final frequency from a short settled run in the same session.
+     - CI's own time, given in the README: 1,831 s on a clean clone of this revision, 31 s over 30 minutes, so this case is not closed. The calibration bench's 42 cases, run once for its rows and again for its planted fault, and the three wake-up runs are the largest new costs.
+   * - U4
+     - The noise budget for the 5 ps jitter stretch could not close. The comparator alone gives 4.60 ps at ff, and after a mirror-gate filter MP_A alone gives more than the ramp's share.
+     - serious
+     - The filter is built (3 kohm of rppd and 14.1 pF of PMOS gate capacitance to ``vdd``), and three attempts at 5 ps are recorded with their cost in the datasheet, section Model, beside the jitter estimate. The stretch row stays printed with the best figure.
+     - ``jitter`` at every corner (run ``ext2_jitter``) and the attempts' hand runs in the datasheet
+   * - U5
+     - The neighbour check was said to wrap from code 0 to 15. This is not a fault, because the last trial of the search always has bit 0 set.
+     - none
+     - None needed. The codes saturate at 0 and 15.
+     - ``calibration`` (case ``warm_up``)
+
+The review's minor points are carried as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Point
+     - Where it is carried
+   * - The power-down current is taken with the bench source off, and also given with it on.
+     - ``pd_current`` prints both (run ``ext2_pd_current``)
+   * - The filter capacitor returns to ``vdd``.
+     - MFILT_CAP in the bias tree, source and drain on ``vdd``
+   * - Each search decision takes two agreeing windows.
+     - ``calibration`` (case ``search_windows_disagree``, which changes the temperature between the two windows of the first pair)
+   * - The filter's area is counted.
+     - datasheet, section Area
+   * - Pull-ups and switches on the filter node are small short-channel devices.
+     - the bias tree's power-down and fast-start switches, 1 to 16 um wide at 0.13 um, and ``pd_current`` at ff, 1.32 V, 105 C

@@ -16,6 +16,12 @@ Bias tree
 
 **Mirror headroom at 105 C.** The saturation budget of 0.12 V for each of mirror and cascode cannot be met at ss, 1.08 V, 105 C, because the model's Vdsat at 100 uA stays near 0.15 V even at W/L 800. The cascode leaves saturation only above about 0.75 V, after the 0.70 V crossing. This budget line stays unmet in the datasheet.
 
+**Release step of the fast start.** The fast start of the restart from power-down lets go at 90% of the charging current, and the current then steps by -0.22 to -0.50% (``bias_restart``, ``release_step_pct``, run ``ext3_restart``), against the 0.1% that the plan allowed. The main cause is ``iref`` overshooting by 20 to 30 mV while MLEG_C is still in triode, as ``vcasn`` lifts ``leg_top``. Pre-biasing ``vcasn`` high gave a 50 mV dip on the reference gate at release, full-length helper sinks were slower with a larger overshoot, and a slow bypass edge without its dummy was worse. The step settles with the filter in about 0.1 us, and the current is within 0.1% by 0.48 to 0.77 us after ``bias_off`` falls, so the wake-up rows keep a wide margin. The step stays listed as a budget that is not met.
+
+**Operating point with the ready latch reset.** At the slow corner one operating point of the bias tree bench stopped with the ready latch reset and the fast start on, at 124.8 uA a leg. A transient from that state sets the latch within 0.3 ns at every corner, and a power-up from 0 V with ``bias_off`` low raises ``bias_ready`` after 0.38 to 0.76 us (hand runs ``build/hand/st_NAME`` and ``build/hand/pu_NAME``), so the state is not a lock-up. The block benches set ``.nodeset v(xbias.ready_n)=0`` to start the solver in the latch's only stable state.
+
+**Helper leg leakage.** The off-state leakage of the 2x fast-start leg into the reference gate raises the charging current by 0.04% at ss, 1.08 V, 105 C, and the mirror margin there is 27 uV below the schematic without power-down (12.741 against 12.767 mV). A switch inside the helper leg removed it but gave a -2.8% release step, so it was taken out.
+
 Timing capacitor
 ----------------
 
@@ -59,6 +65,10 @@ Phase latch and top level
 
 **Transient run twice.** ``.meas`` lines beside a ``.control`` block that calls ``run`` made batch ngspice run the 850 ns transient twice. The quick-look measures are ``meas`` commands inside the control block.
 
+**Timeout gate in the release path.** A first power-down latch fed the timeout into the latch through a21oi gates in place of the nand2_1 input gates. Every release and ``clk`` delay then grew by about 12.5 ps at typical, because of the a21oi's internal PMOS node. The timeout now breaks the hold of phase A through the q to qb feedback (a nand2_2 and an inv_2), which lies on neither release path, and the release delays stay within 4 ps of the latch without power-down at the three corners (``phase_latch`` bench).
+
+**Control vectors after a new transient.** The first ``pd_disable`` deck computed each drop time from vectors of the first run, but every ``tran`` makes a new current plot, and ngspice stopped with "no such variable". The deck now returns to the first plot with ``setplot`` before each step.
+
 Whole oscillator
 ----------------
 
@@ -67,6 +77,12 @@ Whole oscillator
 **Trim codes centred on the plan's comparator load.** The timing capacitor was centred with 150 fF for the comparator input, but the comparator loads the node with 53 fF, and the top level adds 20 fF of wire. The typical best code came out at 11 instead of 7 or 8 (``trim`` at typ_1p20V_27C), which would leave the fast corner out of range.
 
 **Crossings table lost at the end of its run.** The first ``make crossings`` ran every crossing and then stopped while writing the table, because signoff sim prints a swept figure as a range (``1.0137e-08..1.0137e-08``) and cuts long figure lines with "and N more", which the parser refused. The parser now reads both forms, and each crossing's log and exit code are kept, so ``scripts/crossings.py --from-logs`` writes the table again without running the crossings. The table in the datasheet was written that way from the logs of that run, with each exit code taken from the line that the run printed for it.
+
+**Operating points with the new bias tree.** With the power-down and fast-start devices, the ``recovery`` deck's operating point at ss, 1.08 V, -40 C (``en`` high, both nodes held at 1 V by ``.ic``) failed every gmin and source step and fell back to a transient operating point that ran for more than 20 minutes. Exact node guesses for the bias tree helped only when they matched the operating point to a few mV. The ``recovery`` deck now raises the DC iteration limit (``itl1=500``, ``srcsteps=50``) and sets the ready latch with ``.nodeset``, and the operating point converges in gmin stepping at all three corners (run ``ext3_rd``). The same lines in every whole-oscillator deck, through ``benches/stimulus.spice``, broke the operating points of the ``trim`` command at every corner and of ``osc``, ``osc_held``, ``disable`` and the ``model`` command at ff, 1.32 V, 105 C in a CI run, so they stand in the ``recovery`` deck alone, and ``wake`` keeps only the ``.nodeset``.
+
+**Wake-up deck without a DC solution.** The first ``wake`` deck took the final frequency from a second run with ``pd`` low and ``en`` high from the start, whose operating point is an oscillator with no DC solution, and ngspice stopped on ``iref``. The settled run now raises ``en`` at 5 ns, as ``osc`` does.
+
+**Lost reference at the fast corner.** The ``pd_disable`` run with the reference current lost was meant to start with ``clk`` resting high, but at ff, 1.32 V, 105 C the unbiased comparator's output leaks high and ends phase A within 0.2 ns, so ``clk`` is low when ``pd`` rises. The post script first failed on this. It now gives a stop time of zero there and prints whether ``clk`` was high, and the forced timeout is shown at that corner by the latch's own bench.
 
 Model
 -----
@@ -79,3 +95,8 @@ Calibration controller
 **A warm-up that needed no move.** The first warm-up case locked at -40 C and warmed the model to 105 C. The typical parameters drift about 1.2% at a fixed code over that range against a tracking band of about 0.8%, so a cold lock above about +0.4% would never move, and the check after a move would then check nothing. The case now cools the model back to -40 C after the warm-up, which is the sequence of a move made warm and undone cold. The bench made two moves in ``calibration`` (one warm, one cold).
 
 **Clock root over the fanout limit.** With ``CTS_BUF_DISTANCE`` at 100 um the clock root drove 16 leaf buffers against the Liberty fanout limit of 8. The route was clean, but the electrical check was not. At 50 um the top of the tree is split, and the flow reports no electrical violation.
+
+Benches
+-------
+
+**Tail stand-in with m=22.** The ``bias_restart`` bench first loaded ``vbn`` with one kit NMOS instance with m=22. The kit's MOS is a subcircuit, and the result did not match 22 separate devices: the final charging current read 99.643 uA against 99.593 uA, and the release step -0.40% against -0.44% at typical (runs ``ext2_short`` and ``ext3_restart``). The bench now repeats the instance 22 times.

@@ -2,9 +2,11 @@
 `timescale 1ns / 1fs
 
 module boot_osc_model #(
-    parameter string PARAMETERS = "model_parameters.txt"
+    parameter string PARAMETERS = "model_parameters.txt",
+    parameter real   WAKE_NS = 0.0
 ) (
     input  logic       en,
+    input  logic       pd,
     input  logic [3:0] trim,
     input  real        temperature_c,
     output logic       clk
@@ -92,24 +94,43 @@ module boot_osc_model #(
     return (capacitance * (threshold - start) / current + loop_delay) * 1e9;
   endfunction
 
-  // Latch: en low holds phase B with both nodes in reset and clk low
-  // A falling en is seen only in phase B, so a high phase always runs to its end.
+  // Bias: pd removes it, and it is back WAKE_NS after pd falls
+  // A pd pulse during the wake-up starts the count again.
+  logic awake = 1'b1;
+
+  always begin
+    wait (pd !== 1'b0);
+    awake = 1'b0;
+    wait (pd === 1'b0);
+    fork : wake_up
+      #(WAKE_NS) awake = 1'b1;
+      wait (pd !== 1'b0);
+    join_any
+    disable wake_up;
+  end
+
+  // Run while en is high, pd low and the bias back
+  logic run;
+  assign run = en === 1'b1 && pd === 1'b0 && awake;
+
+  // Latch: a low run condition holds phase B with both nodes in reset and clk low
+  // A falling run condition is seen only in phase B, so a high phase always runs to its end.
   // The code is read just after each release, so a change made at the rising clk edge
   // takes effect on the node that the edge releases.
   initial begin
     clk = 1'b0;
     forever begin
-      wait (en === 1'b1);
-      while (en === 1'b1) begin
+      wait (run === 1'b1);
+      while (run === 1'b1) begin
         fork : phase_b
           begin
             #0.001;
             #(half_period_ns(trim, temperature_c) - 0.001);
           end
-          @(negedge en);
+          @(negedge run);
         join_any
         disable phase_b;
-        if (en !== 1'b1) break;
+        if (run !== 1'b1) break;
         clk = 1'b1;
         #0.001;
         #(half_period_ns(trim, temperature_c) - 0.001);

@@ -9,6 +9,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = ROOT / "doc/plots"
+
+sys.path.insert(0, str(ROOT))
+from bootosc import measure, wake_post  # noqa: E402
 LABELS = {"typ_1p20V_27C": "tt, 1.2 V", "slow_1p08V_m40C": "ss, 1.08 V", "fast_1p32V_105C": "ff, 1.32 V"}
 
 
@@ -140,12 +143,50 @@ def plot_sweep(run):
     save(figure, axes, "frequency_temperature.png")
 
 
+def wake_curves(run, vdd):
+    """Each period's error from the settled frequency against its start after pd falls, {corner: (us, %)}."""
+    folders = sorted(path.parent for path in Path(run).glob("spec/wake/*/wake.txt"))
+    if not folders:
+        sys.exit(f"{run}: no wake run")
+    curves = {}
+    for folder in folders:
+        try:
+            wave = measure.read_wrdata(folder / "wake.txt", ["v(clk)", "v(pd)"])
+            wake = measure.first_crossing(wave["time"], wave["v(pd)"], vdd[folder.name] / 2, rising=False)
+            rises = measure.full_swing_edges(wave["time"], wave["v(clk)"], vdd[folder.name], rising=True)
+            final = wake_post.settled_frequency_hz(folder / "settled.txt", vdd[folder.name])
+        except (measure.MeasureError, KeyError) as error:
+            sys.exit(f"{folder}: {error}")
+        rises = rises[rises > wake]
+        if len(rises) < 2:
+            sys.exit(f"{folder}: fewer than two rising edges after pd falls")
+        starts = [(when - wake) * 1e6 for when in rises[:-1]]
+        errors = [(1 / period - final) / final * 100 for period in (rises[1:] - rises[:-1])]
+        curves[folder.name] = (starts, errors)
+    return curves
+
+
+def plot_wake(run):
+    supplies = {"typ_1p20V_27C": 1.2, "slow_1p08V_m40C": 1.08, "fast_1p32V_105C": 1.32}
+    figure, axes = axes_for()
+    for corner, (starts, errors) in wake_curves(run, supplies).items():
+        axes.plot(starts, errors, marker="o", markersize=2, linewidth=1, label=LABELS.get(corner, corner))
+        print(f"read {corner}")
+    for share in (-1, 1):
+        axes.axhline(share, color="0.4", linestyle="--", linewidth=1, label="±1% of the settled frequency" if share < 0 else None)
+    axes.axvline(2.0, color="0.6", linestyle=":", linewidth=1, label="2 us")
+    axes.set_ylim(-5, 5)
+    axes.set_xlabel("period start after pd falls (us)")
+    axes.set_ylabel("frequency error of the period (%)")
+    save(figure, axes, "wake_up.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("curve", choices=["delay", "temperature", "calibration"])
+    parser.add_argument("curve", choices=["delay", "temperature", "calibration", "wake"])
     parser.add_argument("run", help="run folder, as --out of signoff sim, or the calibration trace file")
     args = parser.parse_args(argv)
-    {"delay": plot_delay, "temperature": plot_sweep, "calibration": plot_calibration}[args.curve](args.run)
+    {"delay": plot_delay, "temperature": plot_sweep, "calibration": plot_calibration, "wake": plot_wake}[args.curve](args.run)
 
 
 if __name__ == "__main__":

@@ -4,10 +4,12 @@
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/phase_latch.spice
 
-.subckt boot_osc iref vref en trim3 trim2 trim1 trim0 clk vdd vss
+.subckt boot_osc iref vref en pd trim3 trim2 trim1 trim0 clk vdd vss
 
 * Feed the charging currents straight into the timing nodes
-xbias iref node_a node_b vbn vdd vss bias_tree
+* The latch removes the bias only once the high phase has ended, and starts the oscillator once
+* the bias reports that its fast start has let go.
+xbias iref node_a node_b vbn bias_off bias_ready vdd vss bias_tree
 
 * Timing capacitors
 xcap_a node_a rst_a rst_a_b trim3 trim2 trim1 trim0 vdd vss timing_cap
@@ -18,7 +20,7 @@ xcmp_a node_a vref vbn arm_a cmp_a vdd vss comparator
 xcmp_b node_b vref vbn arm_b cmp_b vdd vss comparator
 
 * Latch and drivers
-xlatch cmp_a cmp_b en rst_a rst_a_b rst_b rst_b_b arm_a arm_b clk vdd vss phase_latch
+xlatch cmp_a cmp_b en pd bias_ready rst_a rst_a_b rst_b rst_b_b arm_a arm_b clk bias_off vdd vss phase_latch
 
 * Reference decoupling, 2 pF of cap_cmim at 1.5 fF/um2
 xcref vref vss cap_cmim w=36.5u l=36.5u

@@ -51,6 +51,26 @@ def test_bench_body_keeps_stimuli_and_drops_analyses():
     assert "stimulus.spice" in body and "../" not in body
 
 
+def test_block_deck_takes_the_corner_netlist(header, tmp_path):
+    deck = tmp_path / "block.sp"
+    deck.write_text("* block bench\n.include ../build/netlist/bias_tree.spice\nxbias a b bias_tree\n.end\n")
+    text = spice.block_deck(deck, spice.header())
+    lines = text.splitlines()
+    assert lines[0] == "* block bench"
+    assert f'.include "{tmp_path / "cells.spice"}"' in lines and "build/netlist" not in text
+    assert ".temp -40" in text and "xbias a b bias_tree" in text
+
+
+@pytest.mark.parametrize("body", ["xbias a b bias_tree\n", ".include ../build/netlist/x.spice\n.include other.spice\n"])
+def test_block_deck_fails_on_includes_it_cannot_replace(header, tmp_path, body):
+    deck = tmp_path / "block.sp"
+    deck.write_text("* block bench\n" + body + ".end\n")
+    with pytest.raises(MeasureError):
+        spice.block_deck(deck, spice.header())
+    with pytest.raises(MeasureError):
+        spice.block_deck(tmp_path / "none.sp", spice.header())
+
+
 def test_trim_deck_runs_every_code(header):
     text = trim_bench.deck(spice.header(), [(code, f"trim_{code}.txt") for code in (0, 7, 15)], 170)
     assert text.count("tran 10p 170n") == 3

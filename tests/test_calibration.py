@@ -1,5 +1,6 @@
 """Calibration bench result lines and the lock run"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -8,25 +9,8 @@ from bootosc import calibration, calibration_bench, model_params
 from bootosc.measure import MeasureError
 
 CASE_FILE = Path(__file__).parent / "cases" / "calibration_typical.txt"
-
-GOOD = """bench: parameters from model_parameters.txt
-case lock_typical: running
-  lock at code 7, -0.749% from 50 MHz, 662.1 us after reset
-case lock_typical: pass, 5 checks
-case warm_up: running
-case warm_up: pass, 10 checks
-case disable_mid_window: running
-case disable_mid_window: FAIL, 2 of 8 checks failed
-case reset_reference_levels: pass, 13 checks
-case hold_across_disable: FAIL, 1 of 4 checks failed
-case code_at_rising_edge: pass, 3 checks
-figure lock_code = 7
-figure lock_error_pct = -0.748732
-figure lock_us = 662.095
-figure tracking_moves = 1
-failures = 3
-bench done
-"""
+BENCH_LOG = Path(__file__).parent / "cases" / "calibration_bench.log"
+GOOD = BENCH_LOG.read_text()
 
 RESET = """reset: asserted with clk stopped, trim 1000, locked 0
 samples = 52036
@@ -45,31 +29,70 @@ lock done
 # Testbench log
 
 def test_bench_counts_failed_checks_and_reads_figures():
+    print("known answer from the hand-made bench log")
     found = calibration.parse_bench(GOOD)
-    assert found["failures"] == 3
-    assert found["cases"]["disable_mid_window"] == 2
-    assert found["cases"]["hold_across_disable"] == 1
+    assert found["failures"] == 1
+    assert found["cases"]["extra_edge_window_10"] == 1
     assert found["cases"]["lock_typical"] == 0
+    assert len(found["cases"]) == len(calibration.CASES) == 42
     assert found["lock_code"] == 7
     assert found["lock_error_pct"] == pytest.approx(-0.748732)
-    assert found["lock_us"] == pytest.approx(662.095)
-    assert found["tracking_moves"] == 1
+    assert found["lock_time_us"] == pytest.approx(1272.45)
+    assert found["tracking_moves"] == 2
+    assert found["glitch_lock_error_pct"] == pytest.approx(0.912345)
+    assert found["glitch_case"] == "runt_window_3"
+    assert found["tracking_band_counts"] == 57
+    assert found["band_case"] == "missing_edge_window_9"
+
+
+def test_worst_glitch_is_the_largest_magnitude_in_either_order():
+    print("worst glitch error with the larger magnitude first and last, and of either sign")
+    larger = "glitch runt_window_3 error_pct = -0.912345\n"
+    smaller = "glitch extra_edge_tracking error_pct = 0.601000\n"
+    found = calibration.parse_bench(GOOD)
+    assert (found["glitch_lock_error_pct"], found["glitch_case"]) == (pytest.approx(0.912345), "runt_window_3")
+    text = GOOD.replace(larger, "glitch runt_window_3 error_pct = 0.601000\n")
+    text = text.replace(smaller, "glitch extra_edge_tracking error_pct = -0.912345\n")
+    found = calibration.parse_bench(text)
+    assert (found["glitch_lock_error_pct"], found["glitch_case"]) == (pytest.approx(0.912345), "extra_edge_tracking")
+    text = GOOD.replace(larger, "glitch runt_window_3 error_pct = 0.912345\n")
+    found = calibration.parse_bench(text)
+    assert (found["glitch_lock_error_pct"], found["glitch_case"]) == (pytest.approx(0.912345), "runt_window_3")
+
+
+def test_widest_band_in_either_order():
+    print("widest band with the wider band first and last")
+    text = GOOD.replace("band missing_edge_window_9 = 57", "band missing_edge_window_9 = 51")
+    found = calibration.parse_bench(text.replace("band lock_typical = 51", "band lock_typical = 57"))
+    assert (found["tracking_band_counts"], found["band_case"]) == (57, "lock_typical")
+    found = calibration.parse_bench(GOOD.replace("band reset_reference_levels = 50", "band reset_reference_levels = 58"))
+    assert (found["tracking_band_counts"], found["band_case"]) == (58, "reset_reference_levels")
 
 
 @pytest.mark.parametrize("old, new", [
-    ("case warm_up: pass, 10 checks\n", ""),
-    ("failures = 3\n", ""),
-    ("failures = 3\n", "failures = 0\n"),
-    ("failures = 3\n", "failures = three\n"),
+    ("case warm_up: pass, 16 checks\n", ""),
+    ("failures = 1\n", ""),
+    ("failures = 1\n", "failures = 0\n"),
+    ("failures = 1\n", "failures = one\n"),
     ("bench done\n", ""),
-    ("figure lock_us = 662.095\n", ""),
-    ("figure lock_us = 662.095\n", "figure lock_us = nan\n"),
+    ("figure lock_time_us = 1272.450\n", ""),
+    ("figure lock_time_us = 1272.450\n", "figure lock_time_us = nan\n"),
     ("figure lock_code = 7\n", "figure lock_code = x\n"),
     ("figure lock_code = 7\n", "figure lock_code = none\n"),
-    ("case warm_up: pass, 10 checks\n", "case warm_up: passed, 10 checks\n"),
-    ("case warm_up: pass, 10 checks\n", "case warm_up: FAIL, 0 of 10 checks failed\n"),
-    ("case warm_up: pass, 10 checks\n", "case warm_up: pass, 10 checks\ncase warm_up: pass, 10 checks\n"),
-    ("case warm_up: pass, 10 checks\n", "case warm_up: pass, 10 checks\ncase cool_down: pass, 4 checks\n"),
+    ("case warm_up: pass, 16 checks\n", "case warm_up: passed, 16 checks\n"),
+    ("case warm_up: pass, 16 checks\n", "case warm_up: FAIL, 0 of 16 checks failed\n"),
+    ("case warm_up: pass, 16 checks\n", "case warm_up: pass, 16 checks\ncase warm_up: pass, 16 checks\n"),
+    ("case warm_up: pass, 16 checks\n", "case warm_up: pass, 16 checks\ncase cool_down: pass, 4 checks\n"),
+    ("glitch runt_window_5 error_pct = -0.748732\n", ""),
+    ("glitch runt_window_5 error_pct = -0.748732\n", "glitch runt_window_5 error_pct = -0.7487x\n"),
+    ("glitch runt_window_5 error_pct = -0.748732\n", "glitch runt_window_5 error_pct = inf\n"),
+    ("glitch runt_window_5 error_pct = -0.748732\n", "glitch runt_window_55 error_pct = -0.748732\n"),
+    ("glitch runt_window_5 error_pct = -0.748732\n", "glitch runt_window_5 error_pct = -0.748732\n" * 2),
+    ("band lock_typical = 51\n", ""),
+    ("band lock_typical = 51\n", "band lock_typical = 51.5\n"),
+    ("band lock_typical = 51\n", "band lock_typical = -51\n"),
+    ("band lock_typical = 51\n", "band lock_typical = wide\n"),
+    ("band warm_up = 49\n", "band cool_down = 49\n"),
 ])
 def test_bench_log_that_is_garbled_or_short_fails(old, new):
     assert old in GOOD
@@ -77,15 +100,106 @@ def test_bench_log_that_is_garbled_or_short_fails(old, new):
         calibration.parse_bench(GOOD.replace(old, new, 1))
 
 
+def test_failed_glitch_case_may_lack_its_error():
+    text = GOOD.replace("case runt_window_5: pass, 7 checks", "case runt_window_5: FAIL, 2 of 7 checks failed")
+    text = text.replace("glitch runt_window_5 error_pct = -0.748732\n", "").replace("failures = 1", "failures = 3")
+    found = calibration.parse_bench(text)
+    assert found["failures"] == 3 and found["cases"]["runt_window_5"] == 2
+    assert found["glitch_case"] == "runt_window_3"
+
+
 def test_bench_lock_figures_may_be_none_only_when_the_lock_case_failed():
-    text = GOOD.replace("case lock_typical: pass, 5 checks", "case lock_typical: FAIL, 1 of 5 checks failed")
-    text = text.replace("failures = 3", "failures = 4")
-    for name in ("lock_code", "lock_error_pct", "lock_us"):
+    text = GOOD.replace("case lock_typical: pass, 6 checks", "case lock_typical: FAIL, 1 of 6 checks failed")
+    text = text.replace("failures = 1", "failures = 2").replace("band lock_typical = 51\n", "")
+    for name in ("lock_code", "lock_error_pct", "lock_time_us"):
         text = "\n".join(f"figure {name} = none" if line.startswith(f"figure {name} ") else line
                          for line in text.splitlines())
     found = calibration.parse_bench(text)
-    assert found["failures"] == 4
-    assert "lock_code" not in found and found["tracking_moves"] == 1
+    assert found["failures"] == 2
+    assert "lock_code" not in found and found["tracking_moves"] == 2
+
+
+# Logs of the bench's parts
+
+def split_parts(text, lock_code="7"):
+    """The hand-made whole log cut into the four parts' logs, as the testbench prints them.
+
+    Each part gets the header, the 27 C lock, its own cases and code_at_rising_edge, the figures,
+    and its own failures line; the tracking moves go to main.
+    """
+    header, _, rest = text.partition("case lock_typical: running\n")
+    blocks = re.finditer(r"(?ms)^case (\S+): running\n.*?^case \1: (?:pass|FAIL)[^\n]*\n", "case lock_typical: running\n" + rest)
+    bodies = {block.group(1): block.group(0) for block in blocks}
+    figures = re.search(r"(?ms)^figure lock_code.*?^figure tracking_moves = \d+\n", text).group(0)
+    parts = {}
+    for part in calibration.PARTS:
+        names = calibration.part_cases(part)
+        failed = sum(int(re.search(r"FAIL, (\d+) of", bodies[name]).group(1)) for name in names if "FAIL," in bodies[name])
+        moves = "2" if part == "main" else "0"
+        part_figures = figures.replace("figure tracking_moves = 2", f"figure tracking_moves = {moves}")
+        part_figures = part_figures.replace("figure lock_code = 7", f"figure lock_code = {lock_code if part == 'runt' else '7'}")
+        parts[part] = (header + "".join(bodies[name] for name in names) + part_figures
+                       + f"failures = {failed}\nbench done\n")
+    return parts
+
+
+PARTS = split_parts(GOOD)
+
+
+def test_parts_give_the_whole_bench_figures():
+    print("known answer: the hand-made log cut into parts reads as the whole log")
+    whole = calibration.parse_bench(GOOD)
+    found = calibration.parse_bench(PARTS)
+    assert found["failures"] == whole["failures"] == 1
+    assert found["cases"] == whole["cases"]
+    assert found["cases"]["extra_edge_window_10"] == 1
+    for name in ("lock_code", "lock_error_pct", "lock_time_us", "tracking_moves", "glitch_lock_error_pct",
+                 "glitch_case", "tracking_band_counts", "band_case"):
+        assert found[name] == whole[name], name
+
+
+def test_parts_add_failures_of_a_case_that_each_part_runs():
+    parts = dict(PARTS)
+    for part in ("main", "extra_edge"):
+        parts[part] = parts[part].replace("case code_at_rising_edge: pass, 3 checks",
+                                          "case code_at_rising_edge: FAIL, 1 of 3 checks failed")
+    parts["main"] = parts["main"].replace("failures = 0", "failures = 1")
+    parts["extra_edge"] = parts["extra_edge"].replace("failures = 1", "failures = 2")
+    found = calibration.parse_bench(parts)
+    assert found["cases"]["code_at_rising_edge"] == 2 and found["failures"] == 3
+
+
+def test_widest_band_and_worst_glitch_across_parts_in_either_order():
+    print("the wider band and the larger glitch error in the first part and in the last")
+    parts = dict(PARTS)
+    parts["main"] = parts["main"].replace("band warm_up = 49", "band warm_up = 58")
+    found = calibration.parse_bench(parts)
+    assert (found["tracking_band_counts"], found["band_case"]) == (58, "warm_up")
+    parts = dict(PARTS)
+    parts["extra_edge"] = parts["extra_edge"].replace("band extra_edge_tracking = 51", "band extra_edge_tracking = 58")
+    found = calibration.parse_bench(parts)
+    assert (found["tracking_band_counts"], found["band_case"]) == (58, "extra_edge_tracking")
+    parts["extra_edge"] = parts["extra_edge"].replace("glitch extra_edge_tracking error_pct = 0.601000",
+                                                      "glitch extra_edge_tracking error_pct = -0.990000")
+    found = calibration.parse_bench(parts)
+    assert (found["glitch_lock_error_pct"], found["glitch_case"]) == (pytest.approx(0.99), "extra_edge_tracking")
+
+
+def test_parts_that_are_missing_swapped_or_disagree_fail():
+    short = {part: text for part, text in PARTS.items() if part != "missing_edge"}
+    with pytest.raises(MeasureError):
+        calibration.parse_bench(short)
+    swapped = dict(PARTS, runt=PARTS["missing_edge"], missing_edge=PARTS["runt"])
+    with pytest.raises(MeasureError):
+        calibration.parse_bench(swapped)
+    with pytest.raises(MeasureError):
+        calibration.parse_bench(dict(PARTS, all=GOOD))
+    with pytest.raises(MeasureError):
+        calibration.parse_bench(split_parts(GOOD, lock_code="8"))
+    with pytest.raises(MeasureError):
+        calibration.parse_bench(dict(PARTS, main=PARTS["main"].replace("bench done\n", "")))
+    with pytest.raises(MeasureError):
+        calibration.parse_bench(dict(PARTS, runt=PARTS["runt"] + "glitch extra_edge_window_1 error_pct = 0.1\n"))
 
 
 # Reset test log
@@ -142,7 +256,8 @@ def test_lock_on_the_hand_made_case(tmp_path):
     assert nearest == 7
     assert code == nearest
     assert error == pytest.approx(abs(errors[nearest]), abs=0.01)
-    assert 5 * 122 < lock_us < 7 * 122
+    # Five decisions of two windows each, after the skipped first edge and the opening one
+    assert 10 * 122 < lock_us < 11 * 122
 
 
 def test_icarus_compile_error_fails(tmp_path):

@@ -204,7 +204,7 @@ def test_printed_value_is_the_last_one():
 
 def test_node_top_level_cuts_cmp_b_from_the_latch():
     text = model_params.node_top_level()
-    assert ".subckt boot_osc_node iref vref en trim3 trim2 trim1 trim0 clk vdd vss set_b" in text
+    assert ".subckt boot_osc_node iref vref en pd trim3 trim2 trim1 trim0 clk vdd vss set_b" in text
     assert "xlatch cmp_a set_b en " in text
     assert "xcmp_b node_b vref vbn arm_b cmp_b vdd vss comparator" in text
 
@@ -253,8 +253,24 @@ def test_frequency_error_is_against_the_oscillator():
 def test_model_in_icarus_gives_the_parameters_period(tmp_path):
     one = example()
     model_params.write_file(tmp_path / "model.txt", [one])
-    period = model_bench.run_model(tmp_path, tmp_path / "model.txt", 27.0)
+    period = model_bench.model_period_s(model_bench.run_model(tmp_path, tmp_path / "model.txt", 27.0))
     assert period == pytest.approx(2 * one.half_period_s(8), rel=1e-6)
+
+
+def test_model_wakes_after_the_restart_time(tmp_path):
+    # In power-down the model holds clk low; the first edge comes one half-period after the wake-up time
+    one = example()
+    model_params.write_file(tmp_path / "model.txt", [one])
+    log = model_bench.run_model(tmp_path, tmp_path / "model.txt", 27.0, wake_ns=640.0)
+    assert model_bench.model_first_edge_ns(log) == pytest.approx(640.0 + one.half_period_s(8) * 1e9, abs=0.01)
+    assert model_bench.model_period_s(log) == pytest.approx(2 * one.half_period_s(8), rel=1e-6)
+
+
+def test_model_first_edge_is_read_once():
+    assert model_bench.model_first_edge_ns("first_edge_ns = 512.5\n") == pytest.approx(512.5)
+    for log in ["rise 1 at 15 ns\n", "first_edge_ns = 1\nfirst_edge_ns = 2\n", "first_edge_ns = x\n", "first_edge_ns = 0\n"]:
+        with pytest.raises(MeasureError):
+            model_bench.model_first_edge_ns(log)
 
 
 def test_model_without_parameter_file_fails(tmp_path):

@@ -76,3 +76,32 @@ def test_calibration_trace_fails_on_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(SystemExit):
         plot_datasheet.calibration_trace(path)
+
+
+def write_wake_run(folder, corner, late_period):
+    import numpy as np
+    from waves import clock, square_edges, write
+    run = folder / "spec" / "wake" / corner
+    run.mkdir(parents=True)
+    edges = square_edges(520e-9, 20e-9, 0.5, 3) + square_edges(580e-9, late_period, 0.5, 4)
+    time, clk = clock(edges)
+    write(run / "wake.txt", {"time": time, "v(clk)": clk, "v(pd)": np.where(time < 20e-9, 1.2, 0.0)})
+    time, clk = clock(square_edges(10e-9, 20e-9, 0.5, 16))
+    write(run / "settled.txt", {"time": time, "v(clk)": clk, "v(pd)": np.zeros_like(time)})
+
+
+def test_wake_curves_give_each_period_error(tmp_path):
+    write_wake_run(tmp_path, "typ_1p20V_27C", 20.2e-9)
+    starts, errors = plot_datasheet.wake_curves(tmp_path, {"typ_1p20V_27C": 1.2})["typ_1p20V_27C"]
+    assert starts[0] == pytest.approx(0.5, abs=1e-4)
+    assert errors[0] == pytest.approx(0.0, abs=0.01)
+    assert errors[-1] == pytest.approx(100 * (20 / 20.2 - 1), abs=0.01)
+
+
+def test_wake_curves_without_a_run_stop(tmp_path):
+    with pytest.raises(SystemExit):
+        plot_datasheet.wake_curves(tmp_path, {"typ_1p20V_27C": 1.2})
+    write_wake_run(tmp_path, "typ_1p20V_27C", 20e-9)
+    (tmp_path / "spec" / "wake" / "typ_1p20V_27C" / "settled.txt").unlink()
+    with pytest.raises(SystemExit):
+        plot_datasheet.wake_curves(tmp_path, {"typ_1p20V_27C": 1.2})

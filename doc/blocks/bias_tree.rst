@@ -13,7 +13,24 @@ The PMOS reference is the unit MP_REF with its cascode MPC_REF. Its diode is tak
 
 Each timing node swing couples into ``vcas`` through the cascode gate-drain capacitance, and ``vcas`` recovers only in tens of ns. MCAS_DECAP, a PMOS gate capacitor of about 9 pF (500 um2 of gate oxide) from ``vcas`` to ``vdd``, holds ``vcas`` through the ramp. Without it the ramp ran about 4% slower and its spread over supply and temperature was nearly four times larger in hand runs (see the failure notes).
 
-The mirror gate ``pgate`` carries no low-pass filter in this first cut. A filter would slow the bias and could hide a frequency shift from the block benches. You can add one later for the jitter estimate.
+The output mirror's gate ``pgate`` is filtered. RFILT, 3 kohm of rppd (1u/11.5u), joins it to the reference diode's gate ``pref``, and MFILT_CAP, a PMOS gate capacitor of 14.1 pF at typical (320u/5u, 1,600 um2 of gate), ties it to ``vdd``. With the output gates the corner lies near 2.8 MHz, so the noise of the reference side, which the 5:1 mirror multiplies, is filtered for the period jitter. The capacitor returns to ``vdd`` because the mirror's gate-source voltage must not follow supply noise above the corner.
+
+Power-down
+----------
+
+``bias_off`` high turns the tree off, and no node floats. MPD_IREF sinks ``iref`` to ``vss`` (with ``vbn``, through RVBN), so the comparator tails are off and an external source that is left on sees a load near ``vss``. MPD_VCASN pulls ``vcasn`` to ``vss``, and MPU_VCAS and MPU_PREF pull ``vcas`` and ``pref`` to ``vdd``, with ``pgate`` following through RFILT. ``bias_ready`` is low. Every switch is a small device at or near minimum length, because a long, wide switch on the filter node would leak a visible share of the current at ff, 105 C.
+
+Restart
+-------
+
+The restart from power-down is a chain of slews on large capacitances (``iref`` and ``vbn``, then ``vcas`` with MCAS_DECAP, then ``vcasn``, the leg, and the filtered mirror gate), which took about 2 us unaided. A fast-start path runs from ``bias_off`` falling until the bias itself reports that it is nearly there:
+
+- copies of ``iref`` are joined onto ``iref_fast`` through switches, so their charge never lands on ``iref`` when they let go;
+- a 4x sink with a 4x PMOS diode pulls ``vcas`` down, behind a series switch that keeps its leakage off ``vcas``;
+- a 2x leg with a 2x PMOS diode drives ``pref``, and MFS_BYPASS shorts RFILT, with a 12u dummy that takes back its channel charge;
+- a half-size replica of the output mirror on ``pgate`` is compared with 0.45 of ``iref``, so it trips at 90% of the charging current. The trip sets a latch of two nor2_1, which ends the fast start and raises ``bias_ready``, and the latch is reset by ``bias_off``.
+
+Nothing of the path draws current after the release. The tree is still fed forward from ``iref`` and has no self-biased loop. With ``bias_off`` low the latch has one stable state (set). An operating point can stop with it reset, so the benches give a ``.nodeset`` on ``ready_n``, and a transient from the reset state sets it within 0.3 ns at every corner (hand runs ``build/hand/st_NAME``). A power-up from 0 V with ``bias_off`` low raises ``bias_ready`` 0.38 us (tt), 0.76 us (ss) and 0.42 us (ff) after the supply starts (hand runs ``build/hand/pu_NAME``).
 
 Ports
 -----
@@ -33,11 +50,17 @@ Ports
    * - ``vbn``
      - output
      - gate of the iref diode, joined to ``iref`` through RVBN (rsil, about 25 ohm, no DC current)
+   * - ``bias_off``
+     - input
+     - high for power-down, from the phase latch
+   * - ``bias_ready``
+     - output
+     - high once the bias has restarted, to the phase latch
    * - ``vdd``, ``vss``
      - supply
      - 1.08 to 1.32 V
 
-The subcircuit line is ``.subckt bias_tree iref ichg_a ichg_b vbn vdd vss``.
+The subcircuit line is ``.subckt bias_tree iref ichg_a ichg_b vbn bias_off bias_ready vdd vss``.
 
 Devices
 -------
@@ -93,6 +116,22 @@ Devices
      - PMOS
      - 100u/5u, ng=10
      - about 9 pF from ``vcas`` to ``vdd``
+   * - RFILT
+     - rppd
+     - 1u/11.5u
+     - 3 kohm filter resistor from ``pref`` to ``pgate``
+   * - MFILT_CAP
+     - PMOS
+     - 320u/5u, ng=32
+     - 14.1 pF filter capacitor from ``pgate`` to ``vdd``
+   * - MPD_IREF, MPD_VCASN, MPU_VCAS, MPU_PREF
+     - NMOS, PMOS
+     - 2u/0.13u, 1u/0.13u, 1u/0.5u, 1u/0.13u
+     - power-down switches
+   * - MFS_* and MRDY_*
+     - NMOS, PMOS
+     - see the schematic
+     - fast start, its replica comparator and the ready latch
 
 Fingers are 5 um wide in the PMOS mirror and at most 10 um elsewhere, because single fingers of tens of um gave a Vsg that rose with width in the kit's models. Junction areas follow the kit's own formula for the finger count.
 
@@ -108,6 +147,14 @@ A. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p0
 B. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --at vdd=1.08,1.32 --at temp=-40,105 -j 2 --out build/runs/w1/bias_tree_drift``
 
 Run B holds the crossings ss, 1.08 V, 105 C (slow corner at 105 C) and ff, 1.08 V, 105 C (fast corner at 1.08 V), and the supply and temperature ends at every process corner.
+
+Runs A and B were made on the revision before the filter and the power-down and fast-start devices were added, whose static devices are unchanged. Run C is the same bench on this revision, and run D the restart bench:
+
+C. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --out build/runs/main/ext2_short``
+
+D. ``signoff sim signoff/boot_osc.toml bias_restart --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --out build/runs/main/ext3_restart``
+
+Run C gives a charging current of 99.647 uA (tt), 99.625 uA (ss) and 99.566 uA (ff) against 99.61, 99.61 and 99.56 uA in run A, 0.04% more at typical from the off-state leakage of the fast-start leg into ``pref``. The mirror margin at a 0.77 V node is 16.99 mV (tt), 13.22 mV (ss, -40 C) and 17.42 mV (ff), and the block draws 237.9 uA at typical. At ss, 1.08 V, 105 C the mirror margin is 12.741 mV against 12.767 mV without the new devices, and the cascode margin -15.201 mV against -15.210 mV (hand runs with that header, in a working folder that was not kept). The output capacitance at 0.35 V is 111.7 fF (tt) against 123.7 fF, and the ramp to 0.70 V at code 8 takes 9.647 ns against 9.669 ns for the tree without the new devices (hand run ``build/hand/bt_head_typ``).
 
 Results
 -------
@@ -193,7 +240,44 @@ Figures for the model and the top level
 
 All figures come from run A. The output capacitance sits on each timing node in the oscillator. The timing capacitor counts 124 fF of it when C0 is placed.
 
+Power-down and restart figures
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, -40 C
+     - ff, 1.32 V, 105 C
+   * - ``bias_off`` falling to ``bias_ready`` rising (``ready_ns``)
+     - 236 ns
+     - 293 ns
+     - 232 ns
+   * - charging current within 1% (``settle_1pct_ns``)
+     - 340 ns
+     - 551 ns
+     - 481 ns
+   * - charging current within 0.1% (``settle_0p1pct_ns``)
+     - 478 ns
+     - 774 ns
+     - 709 ns
+   * - error left at the release (``release_error_pct``)
+     - 2.6%
+     - 15.6%
+     - 7.1%
+   * - step of the current at the release (``release_step_pct``)
+     - -0.44%
+     - -0.22%
+     - -0.50%
+   * - block supply in power-down, source off (``pd_vdd_a``)
+     - 0.062 uA
+     - 0.053 uA
+     - 0.384 uA
+
+Times run from ``bias_off`` falling, in run D, whose bench loads ``vbn`` with 22 separate tail devices. An earlier version of the bench gave them as one device with m=22, which did not match 22 separate devices, and gave 237 ns, 487 ns and -0.40% at typical (run ``ext2_short``); the model's wake-up time in run ``ext2_model`` still comes from that version. The power-down supply is from run C, a transient that enters power-down and turns the bench source off, and it includes the 1 Gohm shunts that the configuration puts on every node. The release step misses the plan's 0.1%, which the failure notes explain; it settles with the filter, and the current is within 0.1% well before the 2 us of the wake-up row.
+
 Not run
 -------
 
-No mismatch samples, noise analysis or periodic transient with alternating resets was run. In the oscillator each reset still kicks ``vcas`` by a few mV (the coupled charge divided by about 11 pF), and the whole-oscillator benches are where that shows.
+No mismatch samples were run, so the spread of the replica comparator's 90% threshold is not known, and no periodic transient with alternating resets was run on the block alone. The noise analysis of the block is in the ``jitter`` bench. In the oscillator each reset still kicks ``vcas`` by a few mV (the coupled charge divided by about 11 pF), and the whole-oscillator benches are where that shows.

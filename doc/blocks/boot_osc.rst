@@ -21,6 +21,9 @@ Ports
    * - ``en``
      - input
      - enable, high to run
+   * - ``pd``
+     - input
+     - power-down, high to turn the bias and comparators off
    * - ``trim3`` to ``trim0``
      - input
      - static trim code, more code gives a lower frequency
@@ -96,14 +99,14 @@ The whole-oscillator decks include ``spice/boot_osc.spice`` and ``benches/stimul
      - 20 uA drawn from ``vdd``, with 10 Mohm and 0.2 pF to ground, so the supply current includes it
    * - ``vref``
      - 0.70 V through 5 kohm
-   * - ``en``
-     - sg13g2_buf_1 fed with a 100 ps edge from the deck
+   * - ``en``, ``pd``
+     - sg13g2_buf_1 cells fed with 100 ps edges from the deck
    * - ``trim3`` to ``trim0``
      - sg13g2_buf_1 cells from DC levels, code 8 (``trim3`` high)
    * - ``clk``
      - sg13g2_buf_8 whose output has 50 fF
 
-The bench cells (``en``, trim and clock tree buffers) run from their own source ``Vbench`` at the same voltage, so ``i(vvdd)`` holds only the IP and the reference current. Every deck runs ``.tran`` with a 10 ps maximum step and writes its waveforms in a ``.control`` block with ``wr_singlescale`` and ``wr_vecnames``, for the post scripts that compute the figures.
+The bench cells (``en``, trim and clock tree buffers) run from their own source ``Vbench`` at the same voltage, so ``i(vvdd)`` holds only the IP and the reference current. Every deck that a row reads runs ``.tran`` with a 50 ps maximum step (100 ps in ``wake``), since its rows are judged in nanoseconds or in tenths of a percent, and writes its waveforms in a ``.control`` block with ``wr_singlescale`` and ``wr_vecnames``, for the post scripts that compute the figures. The decks ran at 10 ps before, and at 50 ps ``osc`` gives 48.859, 44.592 and 53.401 MHz against 48.857, 44.596 and 53.392 MHz (runs ``ext3_fast`` and ``ext2_osc``), ``disable`` the same shortest pulse within 0.01 ns (``ext3_rd`` and ``ext2_short``), and ``wake`` at 100 ps the same first edge within 0.01 ns with a settled error of 0.031% against 0.028% at 50 ps (``ext3_wake100_typ`` and ``ext2_wake``). The ``trim`` and ``model`` commands keep their own 10 ps transients.
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +126,15 @@ The bench cells (``en``, trim and clock tree buffers) run from their own source 
    * - ``recovery``
      - ``en`` high from the start, ``node_a`` and ``node_b`` start at 1 V by ``.ic``, with the latch in phase A (``.ic`` on ``q`` and ``qb``), then again in phase B. The second run uses ``alterparam`` and ``reset`` in the same session, 320 ns each.
      - ``recovery_q1.txt`` and ``recovery_q0.txt`` with ``v(clk)``
+   * - ``pd_current``
+     - ``en`` rises at 5 ns, ``pd`` at 60 ns, and a bench current cancels the reference source from 150 ns; 2 us in all with a 1 ns step limit, the current averaged from 1.5 to 2 us. Then again with the source left on, and once in standby (``en`` and ``pd`` low).
+     - ``pd_current_off.txt``, ``pd_current_on.txt``, ``standby_current.txt``
+   * - ``wake``
+     - ``en`` high, ``pd`` high until 20 ns, 2.29 us in all; then a run of 420 ns without power-down in the same session gives the final frequency. Every period that starts 2 us or more after ``pd`` falls is judged against it.
+     - ``wake.txt``, ``settled.txt`` with ``v(clk)``, ``v(pd)``
+   * - ``pd_disable``
+     - As ``disable``, with ``pd`` rising at eight phases and 80 ns after each; then a run that starts in phase A with the reference current cancelled and raises ``pd`` at 20 ns.
+     - ``pd_drop1.txt`` to ``pd_drop8.txt``, ``pd_lost.txt``
 
 You run a deck with, for example::
 

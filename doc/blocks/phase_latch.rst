@@ -22,6 +22,12 @@ Ports
    * - ``en``
      - input
      - enable, high to run
+   * - ``pd``
+     - input
+     - power-down, high to turn the bias off once phase B is reached
+   * - ``bias_ready``
+     - input
+     - from the bias tree, high once the bias has restarted after power-down
    * - ``rst_a``, ``rst_b``
      - output
      - reset switch gates, high holds the capacitor at ``vss``
@@ -34,9 +40,21 @@ Ports
    * - ``clk``
      - output
      - ``q`` buffered, high in phase A
+   * - ``bias_off``
+     - output
+     - to the bias tree, high in power-down once ``clk`` is low
    * - ``vdd``, ``vss``
      - supply
      - 1.08 to 1.32 V
+
+Power-down
+----------
+
+The latch runs on ``run``, which is ``en`` and not ``pd`` and ``bias_ready`` (two and2_1 after an inv_1), in every place where it used ``en``. A rising ``pd`` therefore acts like a falling ``en``: the high phase finishes, and the latch rests in phase B with both capacitors in reset. ``bias_off`` is ``pd`` and not ``arm_a`` (a nor2_1), so the bias is removed only once phase B has been reached, and ``arm_b`` is ``qb`` and ``bias_on``, so both comparators are disarmed in power-down while ``arm_b`` stays high in standby.
+
+A clock that rests high never reaches phase B by itself, for instance after the reference current is lost. A timer forces phase B then. While ``pd`` is high, an inv_1 charges the node ``timer`` through a 52 kohm rppd (0.5u/100u) into about 0.8 pF of PMOS gate capacitance to ``vdd``, and a nand2_1 of ``timer`` and ``pd`` pulls ``force_n`` low after about 30 ns. ``force_n`` breaks the hold of phase A in the latch's q to qb feedback (a nand2_2 and an inv_2), which lies on neither release path, so the release delays are those of the latch without power-down. A 2u/0.13u NMOS clears ``timer`` within about 2 ns of ``pd`` falling, so a short ``pd`` pulse leaves no charge behind. rppd was chosen over rhigh because its value moves by 1.2 times from the slow and cold to the fast and hot corner, against 2.3 times for rhigh. The timer draws current only while it charges, through the threshold of its gate.
+
+When ``pd`` falls, ``bias_off`` falls at once, but ``run`` stays low until the bias tree raises ``bias_ready``. Capacitor b is then released, and the first rising ``clk`` edge follows one ramp later.
 
 States
 ------
@@ -73,6 +91,18 @@ States
      - high
      - low
      - high
+     - low
+   * - ``pd`` high, after phase A has ended or the timeout (``bias_off`` high)
+     - high
+     - high
+     - low
+     - low
+     - low
+   * - ``pd`` low, ``bias_ready`` still low
+     - high
+     - high
+     - low
+     - low
      - low
 
 Gates
@@ -123,7 +153,7 @@ Bench
 
 The bench ``phase_latch`` drives ``cmp_a``, ``cmp_b`` and ``en`` from sg13g2_buf_1 cells with 100 ps edges. It loads ``rst_a`` and ``rst_b`` with 60 fF, ``rst_a_b`` and ``rst_b_b`` with 30 fF and each arm output with 5 fF, all cap_cpara estimates until timing_cap is final, and ``clk`` with an sg13g2_buf_8 whose output has 50 fF. The latch starts in phase B. The sequence is en low, en high, b fires, a fires, b fires, both assert twice (b released last, then a released last), en falls in phase A, a fires, b fires while en is low, en rises, en falls in phase B, and a restart.
 
-The delays are taken from the ``cmp`` input at mid-swing to the output at mid-swing. ``latch_delay_ns`` is the release of the other capacitor (``cmp_b`` to ``rst_a`` falling and ``cmp_a`` to ``rst_b`` falling, the larger of the two), which is the latch's share of the loop delay. ``reset_delay_ns`` is the reset of the capacitor whose comparator fired. Each of the ten state checks prints 1 when every output has its level. These are ``en_low_ok``, ``en_high_ok``, ``phase_a_ok``, ``phase_b_ok``, ``both_reset_ok``, ``both_exit_ok``, ``disable_in_a_ok`` (``clk`` stays above 90% of vdd until a fires), ``set_blocked_ok``, ``disable_in_b_ok`` (``clk`` stays below 10% of vdd) and ``restart_ok``.
+The delays are taken from the ``cmp`` input at mid-swing to the output at mid-swing. ``latch_delay_ns`` is the release of the other capacitor (``cmp_b`` to ``rst_a`` falling and ``cmp_a`` to ``rst_b`` falling, the larger of the two), which is the latch's share of the loop delay. ``reset_delay_ns`` is the reset of the capacitor whose comparator fired. Each state check prints 1 when every output has its level. These are ``en_low_ok``, ``en_high_ok``, ``phase_a_ok``, ``phase_b_ok``, ``both_reset_ok``, ``both_exit_ok``, ``disable_in_a_ok`` (``clk`` stays above 90% of vdd until a fires), ``set_blocked_ok``, ``disable_in_b_ok`` (``clk`` stays below 10% of vdd) and ``restart_ok``.
 
 You run it with, for example::
 
@@ -132,7 +162,33 @@ You run it with, for example::
 Results
 -------
 
-Every figure below is on the schematic, from the run named in its row, with the output folder given by ``--out``.
+The table below was made on the latch before power-down. The same bench on this latch, extended by power-down in phase A and in phase B, a wake-up with ``bias_ready``, a 15 ns ``pd`` pulse that must not force the clock, the forced timeout, and the latch's own supply current in power-down and standby, passes all 19 checks at the three corners (``signoff sim signoff/boot_osc.toml phase_latch --corner ... --out build/runs/main/ext2_short``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V, 27 C
+     - ss, 1.08 V, -40 C
+     - ff, 1.32 V, 105 C
+   * - ``release_a_ns``, ``release_b_ns``
+     - 0.277, 0.276
+     - 0.443, 0.440
+     - 0.204, 0.204
+   * - ``clk_rise_ns``, ``clk_fall_ns``
+     - 0.212, 0.297
+     - 0.334, 0.472
+     - 0.157, 0.223
+   * - ``pd`` rising to ``clk`` low with no fire (``pd_timeout_ns``)
+     - 29.1 ns
+     - 32.4 ns
+     - 27.6 ns
+   * - latch supply in power-down, standby (1 Gohm node shunts included)
+     - 96, 101 nA
+     - 82, 83 nA
+     - 490, 513 nA
+
+The release and clock delays moved by at most 4 ps from the latch before power-down. Every figure in the next table is on the schematic of that earlier latch, from the run named in its row, with the output folder given by ``--out``.
 
 .. list-table::
    :header-rows: 1

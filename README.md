@@ -3,23 +3,36 @@
 A 50 MHz two-capacitor relaxation oscillator for IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply and -40 to 105 C. It is the fail-safe and boot clock of an application processor. After one production trim at 1.2 V and 27 C it holds its frequency within 3% over supply and temperature. Its comparators are continuous-time chains that use slew-rate amplification, after Analysis and Design of Continuous-Time Comparator (T. Miki, IEICE Transactions on Electronics, 2021), so their delay is a small and steady share of the 10 ns half-period.
 
 ```
-  iref (20 uA in)   vref (0.70 V, 5 kohm outside)   en   trim[3:0]
-        |                |                           |       |
-   +----v----+           +-- 2 pF cap_cmim           |       |
-   |  bias   |--ichg_a--> node_a [timing_cap a] <----+-------+--- rst_a
-   |  tree   |--ichg_b--> node_b [timing_cap b] <----+-------+--- rst_b
-   +---------+              |                 |                    |
-       vbn            [comparator a]    [comparator b] <-- arm_a/b |
-        +----------------> cmp_a            cmp_b                  |
-                              |                |                   |
-                         +----v----------------v----+              |
-                         |       phase_latch        |--------------+
-                         +------------+-------------+
-                                      |
-                                     clk
+  iref (20 uA in)   vref (0.70 V, 5 kohm outside)   en  pd   trim[3:0]
+        |                |                           |   |     |
+   +----v----+           +-- 2 pF cap_cmim           |   |     |
+   |  bias   |--ichg_a--> node_a [timing_cap a] <----+---+-----+--- rst_a
+   |  tree   |--ichg_b--> node_b [timing_cap b] <----+---+-----+--- rst_b
+   +---------+              |                 |      |   |         |
+    |  ^  vbn         [comparator a]    [comparator b] <-- arm_a/b  |
+    |  |  +-----------> cmp_a            cmp_b       |   |         |
+    |  |                   |                |        |   |         |
+    |  |              +----v----------------v--------v---v-+       |
+    |  +- bias_off ---|            phase_latch             |-------+
+    +---- bias_ready->|                                    |
+                      +-----------------+------------------+
+                                        |
+                                       clk
 ```
 
 A cascoded PMOS mirror copies five times the reference current into two cap_cmim timing capacitors. While one capacitor charges, the other is held at ground by its reset switch. When the charging node passes `vref`, its comparator sets the NAND latch, which swaps the roles of the two capacitors. Each half-period is the ramp time C·(0.70 V - V0)/I plus the loop delay from the crossing to the reset switch. A 4-bit binary array of cap_cmim units trims the capacitance on both nodes.
+
+| port | direction | description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+| `iref` | input | 20 uA reference current into the pin, which sits one NMOS Vgs above `vss` |
+| `vref` | input | 0.70 V threshold from a 5 kohm source, decoupled on chip by 2 pF |
+| `en` | input | high to run, low for standby with `clk` low after the current high phase |
+| `pd` | input | high for power-down: the bias and comparators are off, `iref` is sunk to `vss` and `clk` is low |
+| `trim3` to `trim0` | input | binary trim code, a higher code gives a lower frequency |
+| `clk` | output | 50 MHz clock, high in phase A |
+
+In standby (`en` low) the bias and both comparators stay on, so that an enable is a release: the first edge comes about 10 ns after `en` rises, and the IP draws 944 uA at typical. In power-down (`pd` high) it draws 0.29 uA at typical and at most 3.43 uA at every corner with the reference source off. When `pd` falls, a fast-start path restarts the bias and releases it once the charging current is at 90%, and the first edge follows 253 to 312 ns later. A mirror-gate filter of 3 kohm of rppd and 14.1 pF of PMOS gate capacitance to `vdd` lowers the period jitter estimate from 10.2 to 8.4 ps at typical.
 
 ## Results
 
@@ -27,28 +40,34 @@ The comparator is drawn in Magic, and every whole-oscillator figure is on transi
 
 | row | limit | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | ff, 1.32 V, 105 C | source |
 |---|---|---|---|---|---|
-| frequency at code 8 | 47.5 to 52.5 MHz at tt, 40 to 62.5 MHz | 48.85 MHz | 44.60 MHz | 53.40 MHz | extracted, `osc` |
-| error at the best code | at most 1% | 0.64% (code 7) | 0.29% (code 2) | 0.49% (code 12) | extracted, `trim` |
+| frequency at code 8 | 47.5 to 52.5 MHz at tt, 40 to 62.5 MHz | 48.86 MHz | 44.60 MHz | 53.39 MHz | extracted, `osc` |
+| error at the best code | at most 1% | 0.70% (code 7) | 0.35% (code 2) | 0.42% (code 12) | extracted, `trim` |
 | largest trim step | at most 2% | 1.80% | 1.82% | 1.77% | extracted, `trim` |
-| drift over supply and temperature | at most 3% | 1.82% | 2.07% | 1.78% | extracted, `trim` |
+| drift over supply and temperature | at most 3% | 1.81% | 2.07% | 1.83% | extracted, `trim` |
 | comparator delay at 80 V/us, -40 to 105 C | at most 1.2 ns | 0.838 ns | 0.905 ns | 0.778 ns | extracted, `comparator` |
-| duty cycle | 47 to 53% | 50.43% | 50.63% | 50.36% | extracted, `osc` |
-| duty cycle, 8 mismatch samples (own row) | 47 to 53% | 50.27 to 50.52% | | | extracted, `duty_mismatch` |
-| first edge after enable | at most 50 ns | 10.48 ns | 11.58 ns | 9.54 ns | extracted, `osc` |
-| worst cycle from the tenth on | at most 1% | 0.016% | 0.011% | 0.027% | extracted, `osc` |
-| comparator offset sigma, 30 samples | at most 3 mV | 2.14 mV | | | schematic, `offset` |
-| supply current | at most 1.1 mA at tt | 0.980 mA | 0.942 mA | 1.014 mA | extracted, `osc` |
-| model against transistors | at most 2% | 0.143% | 0.174% | 0.132% | model and extracted, `model` |
-| calibration error after lock (own row) | at most 1% | 0.757% (code 6) | 0.071% (code 1) | 0.528% (code 12) | model, `model` |
-| first edge and tenth cycle at a held code 2 (own rows) | 50 ns, 1% | 9.50 ns, 0.016% | 10.51 ns, 0.012% | 8.66 ns, 0.025% | extracted, `osc_held` |
-| period jitter (stretch) | at most 5 ps rms | 10.2 ps | 9.92 ps | 10.7 ps | extracted, estimate from .noise, `jitter` |
+| duty cycle | 47 to 53% | 50.42% | 50.62% | 50.36% | extracted, `osc` |
+| duty cycle, 8 mismatch samples (own row) | 47 to 53% | 50.22 to 50.44% | | | extracted, `duty_mismatch` |
+| first edge after enable | at most 50 ns | 10.54 ns | 11.69 ns | 9.59 ns | extracted, `osc` |
+| worst cycle from the tenth on | at most 1% | 0.032% | 0.041% | 0.025% | extracted, `osc` |
+| comparator offset sigma, 30 samples | at most 3 mV | 1.78 mV (2.98 mV on the extraction) | | | schematic, `offset` |
+| supply current | at most 1.1 mA at tt | 0.981 mA | 0.942 mA | 1.015 mA | extracted, `osc` |
+| model against transistors | at most 2% | 0.108% | 0.125% | 0.089% | model and extracted, `model` |
+| calibration error after lock (own row) | at most 1% | 0.797% (code 6) | 0.123% (code 1) | 0.524% (code 12) | model, `model` |
+| worst error after lock over 33 glitches on `ref_clk` (own row) | at most 1% | 0.797% | | | model, `calibration` |
+| largest tracking band (own row) | at most 58 counts | 51 counts | | | model, `calibration` |
+| first edge and tenth cycle at a held code 2 (own rows) | 50 ns, 1% | 9.56 ns, 0.012% | 10.62 ns, 0.016% | 8.71 ns, 0.007% | extracted, `osc_held` |
+| power-down current, reference source off (own rows) | 1 uA at tt, 10 uA | 0.29 uA | 0.22 uA | 3.43 uA | extracted, `pd_current` |
+| first edge after `pd` falls (own row) | at most 1 us | 258 ns | 312 ns | 253 ns | extracted, `wake` |
+| worst period from 2 us after `pd` falls (own row) | at most 1% | 0.028% | 0.040% | 0.025% | extracted, `wake` |
+| shortest `clk` pulse and stop time as `pd` rises (own rows) | 8 ns, 60 ns | 10.17 ns, 29.1 ns | 11.10 ns, 32.4 ns | 9.32 ns, 8.2 ns | extracted, `pd_disable` |
+| period jitter (stretch) | at most 5 ps rms | 8.38 ps | 7.95 ps | 9.18 ps | extracted, estimate from .noise, `jitter` |
 | comparator area | | 1,147.7 um2 | | | layout |
 
 The figures come from `signoff sim signoff/boot_osc.toml BENCH --corner NAME`, one bench at one corner, run on the netlists of this revision, and the comparator's delay from `signoff sim signoff/comparator.toml comparator`; the datasheet names each run folder, compares the extracted figures with the schematic ones, gives the spare trim codes, the project's own rows and the crossings table. The period jitter misses its stretch goal, which gates nothing.
 
-A calibration controller in synthesisable SystemVerilog (`rtl/calibration.sv`) searches the trim code once after power-on against a 32.768 kHz reference, with a neighbour check, and then tracks temperature by one code at a time. Its self-checking testbench and reset test run in Icarus around the real-number model of the oscillator (`rtl/boot_osc_model.sv`), whose parameters the `model` and `calibration` benches simulate from the blocks. The kit's stock OpenROAD flow hardens it at slow and fast corners with a 5% derate: no route violation, setup slack 6.48 ns, hold slack 0.064 ns.
+A calibration controller in synthesisable SystemVerilog (`rtl/calibration.sv`) searches the trim code once after power-on against a 32.768 kHz reference, with a neighbour check, and then tracks temperature by one code at a time. Its self-checking testbench and reset test run in Icarus around the real-number model of the oscillator (`rtl/boot_osc_model.sv`), whose parameters the `model` and `calibration` benches simulate from the blocks. It ignores a runt, missing or extra edge on the reference and drops `locked` when the reference stops, and its first lock comes 1.27 ms after power-on reset. The kit's stock OpenROAD flow hardens it at slow and fast corners with a 5% derate: no route violation, setup slack 6.43 ns, hold slack 0.067 ns.
 
-The project's own rows hold the disable sequence and recovery, the duty cycle under mismatch, the start-up at a held code, the charging current, the calibration's lock at every corner, and check that arming a comparator takes no charge from the bias. The comparator's own configuration, `signoff/comparator.toml`, runs its DRC, LVS, extraction and delay, and holds LU.b and the wide-metal spaces, measured by the project's own script, to rows of its own.
+The project's own rows hold power-down and wake-up, the disable sequence and recovery, the duty cycle under mismatch, the start-up at a held code, the charging current, the calibration's lock at every corner, and check that arming a comparator takes no charge from the bias. The comparator's own configuration, `signoff/comparator.toml`, runs its DRC, LVS, extraction and delay, and holds LU.b and the wide-metal spaces, measured by the project's own script, to rows of its own.
 
 ## Using it
 
@@ -58,11 +77,11 @@ Run the typical oscillator bench, which prints the frequency, duty cycle and sup
 
     make osc
 
-Run the tests, then `signoff run` on every configuration in `signoff/`, then print the pending list:
+Run the tests, then `signoff run` on both configurations in `signoff/` side by side (the comparator's on one core, the whole oscillator's on the other seven; `make check JOBS=N` for another machine), then print the pending list:
 
     make check
 
-The whole of `.ci/run` took 1,588 s (26.5 minutes) on 8 cores with an empty HOME on a clean clone of commit d724336, the circuits, layout, logic and benches of this revision; the sign-off runs of `signoff/boot_osc.toml` and `signoff/comparator.toml` both ended in SIGNOFF PASS, each caught its planted faults, and `signoff/pending` holds no row. `.ci/run` installs the packages and runs the same steps as `make check`.
+The whole of `.ci/run` took 1,831 s (30.5 minutes) on 8 cores with an empty HOME on a clean clone of commit 58ddda1, the circuits, layout, logic and benches of this revision. That is 31 s over the 30 minutes that CI is meant to keep: the whole oscillator's rows took 1,449 s, its planted faults another 337 s after them, and the longest fault is the calibration bench's rerun (336 s), whose testbench now runs 42 cases. The sign-off runs of `signoff/boot_osc.toml` and `signoff/comparator.toml` both ended in SIGNOFF PASS, each caught its planted faults, and `signoff/pending` holds only the drawn macro and its three leaves, which are not built yet. `.ci/run` installs the packages and runs the same steps as `make check`.
 
 `make layout` draws the comparator in Magic into `build/gds/comparator.gds`, extracts it with `signoff extract` and merges its identical parallel fingers into `build/extracted/comparator_merged.spice`, which every whole-oscillator bench simulates. `make layout-rules` measures LU.b and the wide-metal spaces on that GDS and checks that every port is labelled, as the comparator's configuration does in sign-off. `make crossings` runs each block's shortest benches at the crossings of transistor and passive corners, outside CI, and writes `doc/crossings.rst`.
 
