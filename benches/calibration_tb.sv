@@ -412,6 +412,40 @@ module calibration_tb;
     $display("glitch %s error_pct = %0.6f", case_name, error * 100.0);
   endtask
 
+  // A disable, or a power-down, in the middle of a window, once in the search and once after lock
+  // The search must not move the code within a window of the interruption, since the window that
+  // spans it is discarded, and must still lock to the 27 C code; after lock the code and locked hold.
+  task automatic interrupt_mid_window(input bit power_down);
+    realtime released_at, since, waited_us;
+    bit ok;
+    logic [3:0] code;
+    real error;
+    string what;
+    what = power_down ? "a power-down" : "a disable";
+    temperature_c = TYPICAL_C;
+    en = 1'b1;
+    power_on(1'b0, released_at);
+    @(trim);
+    #(2.0 * REFERENCE_NS);
+    if (power_down) power_down_for(POWER_DOWN_NS);
+    else disable_for(DISABLE_NS);
+    since = $realtime;
+    @(trim);
+    check($realtime - since >= WINDOW_NS,
+          $sformatf("the search moved the code %0.1f us after %s, inside the window that spans it",
+                    ($realtime - since) * 1.0e-3, what));
+    lock_and_measure(released_at, 1'b0, ok, code, error, waited_us);
+    check(!typical_locked || code === lock_code,
+          $sformatf("a search with %s locked to code %0d, not %0d", what, code, lock_code));
+    if (ok) begin
+      #(2.0 * REFERENCE_NS);
+      code = trim;
+      if (power_down) power_down_for(POWER_DOWN_NS);
+      else disable_for(DISABLE_NS);
+      expect_code(code, 3.0 * WINDOW_NS, $sformatf("%s in mid-window after lock", what));
+    end
+  endtask
+
   // One glitch in one window of the search or the neighbour check
   // Window w opens on the (4w - 3)th reference edge after the first one that follows the reset.
   // The glitch goes in period 1 to 4 of the window in turn, so the ten windows see every period.
@@ -579,25 +613,7 @@ module calibration_tb;
 
       // Disable in mid-window, during the search and after lock
       begin_case("disable_mid_window");
-      temperature_c = TYPICAL_C;
-      power_on(1'b0, released_at);
-      @(trim);
-      #(2.0 * REFERENCE_NS);
-      disable_for(DISABLE_NS);
-      since = $realtime;
-      @(trim);
-      check($realtime - since >= WINDOW_NS,
-            $sformatf("the search moved the code %0.1f us after an enable, inside the window that spans the disable",
-                      ($realtime - since) * 1.0e-3));
-      lock_and_measure(released_at, 1'b0, ok, code, error, waited_us);
-      check(!typical_locked || code === lock_code,
-            $sformatf("a search with a disable locked to code %0d, not %0d", code, lock_code));
-      if (ok) begin
-        #(2.0 * REFERENCE_NS);
-        code = trim;
-        disable_for(DISABLE_NS);
-        expect_code(code, 3.0 * WINDOW_NS, "a disable in mid-window after lock");
-      end
+      interrupt_mid_window(1'b0);
       end_case();
 
       // Reset at both levels of the reference, with clk running
@@ -719,26 +735,7 @@ module calibration_tb;
 
       // Power-down in the middle of a window, in the search and after lock
       begin_case("power_down_mid_window");
-      temperature_c = TYPICAL_C;
-      en = 1'b1;
-      power_on(1'b0, released_at);
-      @(trim);
-      #(2.0 * REFERENCE_NS);
-      power_down_for(POWER_DOWN_NS);
-      since = $realtime;
-      @(trim);
-      check($realtime - since >= WINDOW_NS,
-            $sformatf("the search moved the code %0.1f us after a power-down, inside the window that spans it",
-                      ($realtime - since) * 1.0e-3));
-      lock_and_measure(released_at, 1'b0, ok, code, error, waited_us);
-      check(!typical_locked || code === lock_code,
-            $sformatf("a search with a power-down locked to code %0d, not %0d", code, lock_code));
-      if (ok) begin
-        #(2.0 * REFERENCE_NS);
-        code = trim;
-        power_down_for(POWER_DOWN_NS);
-        expect_code(code, 3.0 * WINDOW_NS, "a power-down in mid-window after lock");
-      end
+      interrupt_mid_window(1'b1);
       end_case();
     end
 
