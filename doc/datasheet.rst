@@ -83,7 +83,7 @@ With ``en`` low both timing nodes are held at ground and the latch rests in phas
 Calibration after power-on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Assert ``rst_n`` once at power-on and enable the oscillator. The controller counts ``clk`` cycles over windows of four ``ref_clk`` periods (122 us, 6,104 cycles at 50 MHz, one count is 0.016%). It starts from code 8 and decides one bit at a time, from bit 3 down, keeping a bit while the count with it set is above 6,104, because more code gives a lower frequency. Each decision takes two windows at the same code whose counts agree within 4 counts, and a third when they do not. It then measures the neighbouring code the same way, keeps whichever count is nearer 6,104, and raises ``locked``. The two counts of that check give the local trim step, which is accepted only between 74 and 115 counts (1.2 to 1.9% of the target) and measured again otherwise. The first reference edge after reset or enable only opens the next window, so the first lock comes 1,272 us after the release of ``rst_n`` (10 windows and the opening edge) at every corner (runs ``ext2_model`` and ``ext2_calibration``).
+Assert ``rst_n`` once at power-on and enable the oscillator. The controller counts ``clk`` cycles over windows of four ``ref_clk`` periods (122 us, 6,104 cycles at 50 MHz, one count is 0.016%). It starts from code 8 and decides one bit at a time, from bit 3 down, keeping a bit while the count with it set is above 6,104, because more code gives a lower frequency. Each decision takes two windows at the same code whose counts agree within 4 counts, and a third when they do not. It then measures the neighbouring code the same way, keeps whichever count is nearer 6,104, and raises ``locked``. The two counts of that check give the local trim step, which is accepted only between 74 and 115 counts (1.2 to 1.9% of the target) and measured again otherwise. The first reference edge after reset or enable only opens the next window, so the first lock comes 1,272 us after the release of ``rst_n`` (10 windows and the opening edge) at every corner (runs ``ext2_model`` and ``ext4_calibration``).
 
 After lock the controller keeps counting. When a window's count is off by more than the band, half the local step plus two counts and at most 58 counts, the code moves by one toward 6,104, and it saturates at 0 and 15. Every code change happens at a rising ``clk`` edge, when the node that the edge releases starts its ramp, so a move disturbs one half-period by at most one step.
 
@@ -500,18 +500,18 @@ The project holds these rows of its own:
      - ``ext2_pd``
    * - worst error from 50 MHz after lock over the glitch cases, model at typical (``glitch_lock_error``)
      - at most 1%
-     - 0.797% (every glitch case locks at code 6)
+     - 0.797% (each glitch case locks at code 6, or at code 7 at -0.782%)
      -
      -
      - model
-     - ``ext2_calibration``
+     - ``ext4_calibration``
    * - largest tracking band over every case of the calibration bench (``tracking_band``)
      - at most 58 counts
-     - 51 counts
+     - 50 counts
      -
      -
      - model
-     - ``ext2_calibration``
+     - ``ext4_calibration``
    * - frequency spread at code 8 over the same samples (printed only)
      - no limit
      - sigma/mean 1.84%, 47.65 to 50.37 MHz
@@ -525,7 +525,7 @@ In the disable runs the eight drops fall at 0.069, 0.194 and so on to 0.944 of a
 Calibration controller
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The controller's self-checking testbench (``benches/calibration_tb.sv``) runs the controller around the real-number model in Icarus. The ``calibration`` command simulates the block benches itself at the typical corner at -40, 27 and 105 C, writes the model's parameter file, and runs the testbench and the reset test. Run ``ext_calibration``:
+The controller's self-checking testbench (``benches/calibration_tb.sv``) runs the controller around the real-number model in Icarus. The ``calibration`` command simulates the block benches itself at the typical corner at -40, 27 and 105 C, writes the model's parameter file, and runs the testbench and the reset test. The three temperatures run side by side, and so does the testbench, as four parts: ``main`` holds every case below but the glitches, and ``runt``, ``missing_edge`` and ``extra_edge`` each hold the glitches of their kind. Each part first locks at 27 C as ``lock_typical``, the clean result that its glitch cases are held to, and closes with ``code_at_rising_edge`` over its own run. Run ``ext4_calibration``:
 
 .. list-table::
    :header-rows: 1
@@ -550,7 +550,7 @@ The controller's self-checking testbench (``benches/calibration_tb.sv``) runs th
      - pass
    * - ``runt_window_N``, ``missing_edge_window_N``, ``extra_edge_window_N``, N from 1 to 10
      - a 20 ns runt, a missing high phase or an extra edge on ``ref_clk`` in each of the ten windows of the search and the neighbour check locks at the code without the glitch, with tracking on
-     - pass, all 30: code 6 at +0.797%, 91.5 to 213.6 us later than without the glitch
+     - pass, all 30: code 6 at +0.797%, or code 7 at -0.782% with a runt or an extra edge in window 7 or 9, where codes 6 and 7 lie within a count of the same distance from the target; lock 1,356.1 to 1,478.2 us after reset, 91.6 to 213.7 us later than the clean lock of ``reset_reference_levels`` with ``clk`` running
    * - ``runt_tracking``, ``missing_edge_tracking``, ``extra_edge_tracking``
      - one glitch of each kind after lock moves no code and leaves ``locked`` high
      - pass: code 6, no change
@@ -565,12 +565,12 @@ The controller's self-checking testbench (``benches/calibration_tb.sv``) runs th
      - pass: code 6 held
    * - ``code_at_rising_edge``
      - every code change falls on a rising ``clk`` edge
-     - pass: 170 changes
+     - pass: 183 changes over the four parts
    * - reset test (``benches/calibration_reset_tb.sv``)
      - no unknown output after reset, with ``clk`` stopped, after release and through the first windows
      - pass: 82,575 samples, 0 unknown
 
-The worst error after lock over the 33 glitch cases is 0.797% (row ``glitch_lock_error``, at most 1%), and the widest band over every case is 51 counts (row ``tracking_band``, at most 58). Every band is more than half the model's step of 94.8 to 97.2 counts, so tracking cannot hunt.
+The worst error after lock over the 33 glitch cases is 0.797% (row ``glitch_lock_error``, at most 1%), and the widest band over every case is 50 counts (row ``tracking_band``, at most 58). Every band is more than half the model's step of 94.8 to 97.2 counts, so tracking cannot hunt.
 
 The model runs code 6 at +0.797% and code 7 at about -0.78% at typical (from the model's step of 96.3 counts), a tie within the one-count resolution of a window, and the controller keeps 6. On the transistors code 6 runs at 50.45 MHz (+0.90%) and code 7 at 49.65 MHz (-0.70%) (``ext2_trim``), so either code lies within 1%.
 

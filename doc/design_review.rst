@@ -184,7 +184,7 @@ The U cases below are from a review of the plan beyond the specification (power-
      - A single 20 ns runt on ``ref_clk`` in search window 2 locked the controller at code 4 (+4.1%). The same runt in the neighbour check set the tracking band to 722 counts and turned tracking off until power-on reset, and a stopped reference kept ``locked`` high.
      - serious
      - Every reference period of a window is compared with the window's first, and a window with a period off by more than 4 counts is discarded. A search decision takes two agreeing windows at one code. A reference period longer than 2.125 nominal periods drops ``locked``, discards the window and holds the code.
-     - ``calibration`` (33 glitch cases, ``reference_stopped`` and ``power_down_mid_window``; rows ``glitch_lock_error`` and ``tracking_band``, run ``ext2_calibration``)
+     - ``calibration`` (33 glitch cases, ``reference_stopped`` and ``power_down_mid_window``; rows ``glitch_lock_error`` and ``tracking_band``, run ``ext4_calibration``)
    * - I3
      - In a fresh clone ``make osc`` stopped after 2 s, because the target built the netlists but not the drawn comparator that the bench simulates. ``make size`` and ``make stage-study`` also needed Python packages that nothing installed.
      - minor
@@ -204,12 +204,12 @@ The U cases below are from a review of the plan beyond the specification (power-
      - A tracking band bound at 2.5% of the target let the calibrated frequency rest outside 1% after a missing reference edge in the neighbour check.
      - serious
      - The band is half the step plus two counts and at most 58 counts, and the step is accepted only between 74 and 115 counts (1.2 to 1.9% of the target), or measured again.
-     - ``calibration`` (row ``tracking_band``, 51 counts at most over every case, run ``ext2_calibration``)
+     - ``calibration`` (row ``tracking_band``, 50 counts at most over every case, run ``ext4_calibration``)
    * - U3
      - CI would pass 30 minutes with the new benches, since ``make check`` ran the configurations one after another.
      - serious
      - The comparator's configuration runs beside the whole oscillator's on one core of its own, every new bench has its measured time beside it in the configuration, and the wake-up bench stops about ten cycles after its 2 us mark and takes the final frequency from a short settled run in the same session.
-     - CI's own time, given in the README: 1,831 s on a clean clone of this revision, 31 s over 30 minutes, so this case is not closed. The calibration bench's 42 cases, run once for its rows and again for its planted fault, and the three wake-up runs are the largest new costs.
+     - CI's own time, given in the README. A first run took 1,831 s, 31 s over 30 minutes, and the longest planted fault was the calibration bench's rerun (336 s), because its block benches and its 42 cases ran one after the other. The bench now runs its three temperatures side by side and its testbench as four parts side by side (212 s alone on the machine before, 81 s after), and CI took 1,117 s on a clean clone of this revision.
    * - U4
      - The noise budget for the 5 ps jitter stretch could not close. The comparator alone gives 4.60 ps at ff, and after a mirror-gate filter MP_A alone gives more than the ramp's share.
      - serious

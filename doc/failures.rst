@@ -100,3 +100,5 @@ Benches
 -------
 
 **Tail stand-in with m=22.** The ``bias_restart`` bench first loaded ``vbn`` with one kit NMOS instance with m=22. The kit's MOS is a subcircuit, and the result did not match 22 separate devices: the final charging current read 99.643 uA against 99.593 uA, and the release step -0.40% against -0.44% at typical (runs ``ext2_short`` and ``ext3_restart``). The bench now repeats the instance 22 times.
+
+**Calibration bench too long for CI.** With 42 cases the ``calibration`` bench ran its block benches at three temperatures and then its testbench one after the other, 212 s alone on the machine, and its planted fault reruns it after every other row. CI took 1,831 s, over its 30 minutes. The three temperatures now run side by side, and the testbench runs as four parts side by side, each with its own 27 C lock as the clean result for its glitch cases; the bench takes 81 s alone (run ``ext4_calibration``), and CI took 1,117 s.

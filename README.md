@@ -54,7 +54,7 @@ The comparator is drawn in Magic, and every whole-oscillator figure is on transi
 | model against transistors | at most 2% | 0.108% | 0.125% | 0.089% | model and extracted, `model` |
 | calibration error after lock (own row) | at most 1% | 0.797% (code 6) | 0.123% (code 1) | 0.524% (code 12) | model, `model` |
 | worst error after lock over 33 glitches on `ref_clk` (own row) | at most 1% | 0.797% | | | model, `calibration` |
-| largest tracking band (own row) | at most 58 counts | 51 counts | | | model, `calibration` |
+| largest tracking band (own row) | at most 58 counts | 50 counts | | | model, `calibration` |
 | first edge and tenth cycle at a held code 2 (own rows) | 50 ns, 1% | 9.56 ns, 0.012% | 10.62 ns, 0.016% | 8.71 ns, 0.007% | extracted, `osc_held` |
 | power-down current, reference source off (own rows) | 1 uA at tt, 10 uA | 0.29 uA | 0.22 uA | 3.43 uA | extracted, `pd_current` |
 | first edge after `pd` falls (own row) | at most 1 us | 258 ns | 312 ns | 253 ns | extracted, `wake` |
@@ -81,7 +81,7 @@ Run the tests, then `signoff run` on both configurations in `signoff/` side by s
 
     make check
 
-The whole of `.ci/run` took 1,831 s (30.5 minutes) on 8 cores with an empty HOME on a clean clone of commit 58ddda1, the circuits, layout, logic and benches of this revision. That is 31 s over the 30 minutes that CI is meant to keep: the whole oscillator's rows took 1,449 s, its planted faults another 337 s after them, and the longest fault is the calibration bench's rerun (336 s), whose testbench now runs 42 cases. The sign-off runs of `signoff/boot_osc.toml` and `signoff/comparator.toml` both ended in SIGNOFF PASS, each caught its planted faults, and `signoff/pending` holds only the drawn macro and its three leaves, which are not built yet. `.ci/run` installs the packages and runs the same steps as `make check`.
+The whole of `.ci/run` took 1,117 s (18.6 minutes) on 8 cores with an empty HOME on a clean clone of commit 4ca01bc, the circuits, layout, logic and benches of this revision: the whole oscillator's rows took 1,009 s and its four planted faults 81 s after them, while the comparator's configuration ran beside them. Both sign-off runs, of `signoff/boot_osc.toml` and `signoff/comparator.toml`, ended in SIGNOFF PASS, each caught its planted faults, and `signoff/pending` holds only the drawn macro and its three leaves, which are not built yet. An earlier run of the same circuits took 1,831 s, over the 30 minutes that CI is meant to keep, because the calibration bench ran its block benches and its 42 cases one after the other, once for its rows and again for its planted fault; they now run side by side. That earlier run was on another machine of the same size, so not all of the difference is the calibration bench's. `.ci/run` installs the packages and runs the same steps as `make check`.
 
 `make layout` draws the comparator in Magic into `build/gds/comparator.gds`, extracts it with `signoff extract` and merges its identical parallel fingers into `build/extracted/comparator_merged.spice`, which every whole-oscillator bench simulates. `make layout-rules` measures LU.b and the wide-metal spaces on that GDS and checks that every port is labelled, as the comparator's configuration does in sign-off. `make crossings` runs each block's shortest benches at the crossings of transistor and passive corners, outside CI, and writes `doc/crossings.rst`.
 
