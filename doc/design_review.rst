@@ -189,7 +189,7 @@ The U cases below are from a review of the plan beyond the specification (power-
      - In a fresh clone ``make osc`` stopped after 2 s, because the target built the netlists but not the drawn comparator that the bench simulates. ``make size`` and ``make stage-study`` also needed Python packages that nothing installed.
      - minor
      - ``osc`` depends on ``layout``, and every target that runs Python depends on the package install.
-     - a fresh clone with an empty HOME: ``make osc`` ran in full (5 min 58 s, 48.86 MHz), ``make size`` (7 s) and ``make stage-study`` (26 s) ran in full, and ``make crossings``, ``make datasheet-runs`` and ``make plots`` were run as ``make -n`` only
+     - a fresh clone of commit 49539a0 with an empty HOME: ``make osc`` (94 s, 48.86 MHz), ``make size`` (2 s) and ``make stage-study`` (13 s) ran in full and passed, and ``make crossings``, ``make datasheet-runs`` and ``make plots`` were run as ``make -n`` only. An earlier fresh clone of the same targets gave the same results, with ``make osc`` at 5 min 58 s
    * - I4
      - Two locked limit files of the drawn macro were missing from ``signoff/``, so signoff's lock check failed.
      - minor
