@@ -9,7 +9,7 @@ CONFIG := signoff/boot_osc.toml
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout layout-rules test check osc size stage-study crossings datasheet-runs plots signoff clean
+.PHONY: all netlist layout layout-rules test check osc size stage-study crossings restart-mismatch datasheet-runs plots signoff clean
 
 all: netlist
 
@@ -104,6 +104,19 @@ datasheet-runs: netlist layout build/.deps
 	for corner in typ_1p20V_27C slow_1p08V_m40C fast_1p32V_105C; do \
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(RUNS)/ext_model_$$corner || exit 1; \
 	done
+
+# Sample the bias tree's restart over 30 fixed-seed mismatch draws at each corner, outside CI
+# The rows exist only in this configuration, which includes the sign-off one and adds the samples.
+restart-mismatch: netlist
+	@mkdir -p build
+	printf '%s\n' 'include = "signoff/boot_osc.toml"' '' \
+	  '[[spec]]' 'name = "restart_ready_error_mismatch"' 'figure = "bias_restart.ready_error_pct"' 'max = 1.0' 'unit = "%"' 'samples = 30' \
+	  'about = "charging current error from bias_ready rising on, after pd falls"' '' \
+	  '[[spec]]' 'name = "restart_powerup_error_mismatch"' 'figure = "bias_restart.powerup_ready_error_pct"' 'max = 1.0' 'unit = "%"' 'samples = 30' \
+	  'about = "charging current error from bias_ready rising on, after a power-up from 0 V"' '' \
+	  '[[spec]]' 'name = "restart_short_pd_error_mismatch"' 'figure = "bias_restart.shortpd_ready_error_pct"' 'max = 1.0' 'unit = "%"' 'samples = 30' \
+	  'about = "charging current error from bias_ready rising on, after a 2 ns power-down"' > build/restart_mismatch.toml
+	signoff sim build/restart_mismatch.toml bias_restart --corner $(CORNERS) --samples 30 -j 8 --out $(RUNS)/ext5_restart_mc
 
 # Redraw the datasheet's curves and print the error budget from those runs
 plots: build/.deps

@@ -8,10 +8,6 @@ Ciref iref 0 0.2p
 xbias_off bias_off 0 vdd 0 sg13g2_buf_1
 xbias iref ichg_a ichg_b vbn bias_off bias_ready vdd 0 bias_tree
 
-* Start the operating point with the ready latch set
-* With bias_off low the latch has no other stable state, but the solver can stop with it reset.
-.nodeset v(xbias.ready_n)=0
-
 Vnode_a ichg_a 0 0.35
 Vnode_b ichg_b 0 0.35
 

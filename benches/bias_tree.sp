@@ -16,9 +16,6 @@ vbias_off_in bias_off_in 0 dc 0 pwl(0 0 50n 0 50.1n {vdd})
 xbias_off bias_off bias_off_in vdd_drv 0 sg13g2_buf_1
 xbias iref ichg_a ichg_b vbn bias_off bias_ready vdd 0 bias_tree
 
-* start every operating point with the ready latch set
-* With bias_off low the latch has no other stable state, but the solver can stop with it reset.
-.nodeset v(xbias.ready_n)=0 v(xramp.ready_n)=0
 
 * load vbn with two comparator tails
 xtail_a vbn 0 cparasitic c=0.2p

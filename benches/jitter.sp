@@ -21,7 +21,6 @@ riref iref 0 10meg noisy=0
 ciref iref 0 0.2p
 xbias_off bias_off 0 vdd 0 sg13g2_buf_1
 xbias iref ichg_a ichg_b vbn bias_off bias_ready vdd 0 bias_tree
-.nodeset v(xbias.ready_n)=0
 vnode_a sense_a 0 0.35
 rsense_a ichg_a sense_a 1 noisy=0
 vnode_b ichg_b 0 0.35

@@ -15,10 +15,8 @@ xdut iref vref en pd trim3 trim2 trim1 trim0 clk vdd 0 boot_osc
 .ic v(xdut.node_a)=1 v(xdut.node_b)=1
 .ic v(xdut.xlatch.q)={q_start*vdd} v(xdut.xlatch.qb)={(1-q_start)*vdd}
 
-* Start the bias tree's ready latch set, its only stable state with pd low
 * At ss, 1.08 V, -40 C this operating point, with en high and both nodes held by .ic, needs more
 * iterations than the default, or it falls back to a transient one that runs for many minutes.
-.nodeset v(xdut.xbias.ready_n)=0
 .option itl1=500 srcsteps=50
 
 * A 50 ps step limit is ample for a start judged against 100 ns

@@ -16,9 +16,6 @@ xdut iref vref en pd trim3 trim2 trim1 trim0 clk vdd 0 boot_osc
 * Start the latch in phase B, the state that power-down holds
 .ic v(xdut.xlatch.q)=0 v(xdut.xlatch.qb)={vdd}
 
-* Start the bias tree's ready latch set, its only stable state with pd low
-.nodeset v(xdut.xbias.ready_n)=0
-
 * Stop about ten cycles after the 2 us mark, even at 40 MHz
 * A 100 ps step limit keeps the long run short, and the settled run below uses the same limit, so
 * that both give their periods alike.

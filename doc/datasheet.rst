@@ -1,7 +1,7 @@
 Boot oscillator datasheet
 =========================
 
-The boot oscillator is a 50 MHz two-capacitor relaxation oscillator in IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply and -40 to 105 C. It is the fail-safe and boot clock of an application processor. A calibration controller searches the 4-bit trim code once after power-on against a 32.768 kHz reference and then tracks it, so the clock stays within 1% of 50 MHz at lock and within 3% over supply and temperature. The same code can instead be set once in production at 1.2 V and 27 C. A power-down input ``pd`` turns the IP off to 0.29 uA at typical, and after ``pd`` falls the first clock edge comes within 0.32 us at every corner.
+The boot oscillator is a 50 MHz two-capacitor relaxation oscillator in IHP SG13G2, built from sg13_lv devices for a 1.08 to 1.32 V supply and -40 to 105 C. It is the fail-safe and boot clock of an application processor. A calibration controller searches the 4-bit trim code once after power-on against a 32.768 kHz reference and then tracks it, so the clock stays within 1% of 50 MHz at lock and within 3% over supply and temperature. The same code can instead be set once in production at 1.2 V and 27 C. A power-down input ``pd`` turns the IP off to 0.30 uA at typical, and after ``pd`` falls the first clock edge comes within 0.52 us at every corner, on a settled bias.
 
 A cascoded PMOS mirror copies five times the 20 uA reference current into two timing nodes. While one node charges, the other is held at ground by its reset switch. When the charging node passes the 0.70 V reference, its comparator sets a NAND latch of kit cells, which swaps the two nodes. Each half-period is the ramp time C·(0.70 V - V0)/I plus the loop delay from the crossing to the reset switch. The comparators are continuous-time chains after Analysis and Design of Continuous-Time Comparator (T. Miki, IEICE Transactions on Electronics, 2021), sections 3 to 5. Two NMOS preamplifier stages with rppd loads amplify the slope of the ramp, so the extracted comparator takes about 0.79 ns of the 10 ns half-period at typical and moves by less than 0.09 ns from -40 to 105 C.
 
@@ -83,7 +83,7 @@ With ``en`` low both timing nodes are held at ground and the latch rests in phas
 Calibration after power-on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Assert ``rst_n`` once at power-on and enable the oscillator. The controller counts ``clk`` cycles over windows of four ``ref_clk`` periods (122 us, 6,104 cycles at 50 MHz, one count is 0.016%). It starts from code 8 and decides one bit at a time, from bit 3 down, keeping a bit while the count with it set is above 6,104, because more code gives a lower frequency. Each decision takes two windows at the same code whose counts agree within 4 counts, and a third when they do not. It then measures the neighbouring code the same way, keeps whichever count is nearer 6,104, and raises ``locked``. The two counts of that check give the local trim step, which is accepted only between 74 and 115 counts (1.2 to 1.9% of the target) and measured again otherwise. The first reference edge after reset or enable only opens the next window, so the first lock comes 1,272 us after the release of ``rst_n`` (10 windows and the opening edge) at every corner (runs ``ext2_model`` and ``ext4_calibration``).
+Assert ``rst_n`` once at power-on and enable the oscillator, with ``en`` tied high or raised 0.5 us or more after the supply is up (section Modes). The controller counts ``clk`` cycles over windows of four ``ref_clk`` periods (122 us, 6,104 cycles at 50 MHz, one count is 0.016%). It starts from code 8 and decides one bit at a time, from bit 3 down, keeping a bit while the count with it set is above 6,104, because more code gives a lower frequency. Each decision takes two windows at the same code whose counts agree within 4 counts, and a third when they do not. It then measures the neighbouring code the same way, keeps whichever count is nearer 6,104, and raises ``locked``. The two counts of that check give the local trim step, which is accepted only between 74 and 115 counts (1.2 to 1.9% of the target) and measured again otherwise. The first reference edge after reset or enable only opens the next window, so the first lock comes 1,272 us after the release of ``rst_n`` (10 windows and the opening edge) at every corner (runs ``ext2_model`` and ``ext4_calibration``).
 
 After lock the controller keeps counting. When a window's count is off by more than the band, half the local step plus two counts and at most 58 counts, the code moves by one toward 6,104, and it saturates at 0 and 15. Every code change happens at a rising ``clk`` edge, when the node that the edge releases starts its ramp, so a move disturbs one half-period by at most one step.
 
@@ -96,7 +96,7 @@ Without the controller you can drive ``trim3`` to ``trim0`` from pins or fuses w
 Loss of the reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-If the 20 uA into ``iref`` stops, the pin's own capacitance discharges through the bench source's 10 Mohm, and the charging current falls slowly with it. ``clk`` keeps running with full-swing edges, but its period stretches from 20.5 ns to 32 ns within 100 ns and to 645 ns after about 2.5 us. The last edge came 2.69 us after the loss, and ``clk`` then rested high. When the current returns, the first rising edge follows after 172 ns, a few periods run up to 19% fast (17.2 ns) while the bias tree and the comparator tails settle, and every period is within 1% of the final one 352 ns after the return (``iref_loss`` bench, 3 us loss at typical, run ``ext_iref_loss_typ``). The controller was not simulated with this loss. By its design a tracking controller reads a slow window while the current is lost and lowers the code by one step a window, then raises it again once the clock has returned.
+If the 20 uA into ``iref`` stops, the pin's own capacitance discharges through the bench source's 10 Mohm, and the charging current falls with it. ``clk`` keeps running with full-swing edges for a while, its period stretching from 20.5 ns to 50 ns, until the bias tree's window comparator sees the mirror out of step with ``iref`` and ``bias_ready`` falls. The latch then stops ``clk`` as a falling ``en`` does: the last rising edge came 330 ns after the loss, and ``clk`` rested low from 350 ns on. When the current returns, ``bias_ready`` rises again after the tree has settled, the first rising edge follows 588 ns after the return, and no period runs fast: the first ones are at most 0.65% long, and the shortest pulse is 10.1 ns (``iref_loss`` bench, 3 us loss at typical, run ``ext5_iref_loss_typ``). The controller was not simulated with this loss. Its flip-flops stop with ``clk``, and how it treats the window that spans the stop was not checked.
 
 Modes
 ~~~~~
@@ -114,45 +114,47 @@ Modes
      - 0
      - 1
      - 50 MHz
-     - 0.981, 0.942, 1.015 mA (``ext2_osc``)
+     - 1.000, 0.960, 1.036 mA (``ext5_run``)
      - -
    * - standby
      - 0
      - 0
      - low
-     - 944, 914, 966 uA (``ext2_pd``)
-     - first edge 10.54, 11.69, 9.59 ns after ``en`` rises (``ext2_osc``)
+     - 963, 932, 987 uA (``ext5_run``)
+     - first edge 10.54, 11.69, 9.60 ns after ``en`` rises (``ext5_run``)
    * - power-down, reference source off
      - 1
      - either
      - low
-     - 0.29, 0.22, 3.43 uA (``ext2_pd``)
-     - first edge 258, 312, 253 ns after ``pd`` falls, every period from 2 us within 0.028, 0.040, 0.025% of the final frequency (``ext2_wake``)
+     - 0.30, 0.22, 3.54 uA (``ext5_run``)
+     - first edge 502, 508, 514 ns after ``pd`` falls, every period from 2 us within 0.027, 0.035, 0.012% of the final frequency (``ext5_run``)
    * - power-down, reference source on
      - 1
      - either
      - low
-     - 20.30, 20.22, 23.85 uA (``ext2_pd``)
+     - 20.31, 20.22, 23.98 uA (``ext5_run``)
      - as above
 
-The currents include the 20 uA reference where it flows, since the bench draws it from ``vdd``. Standby saves little, because the bias tree and both comparators stay on so that an enable is a release and not a start-up. The two comparators take about 340 uA each, both charging legs run 100 uA each into their reset switches, and the reference and cascode legs take about 40 uA. Use power-down when the clock is not needed for longer than a wake-up.
+The currents include the 20 uA reference where it flows, since the bench draws it from ``vdd``. Standby saves little, because the bias tree and both comparators stay on so that an enable is a release and not a start-up. The two comparators take about 340 uA each, both charging legs run 100 uA each into their reset switches, the reference and cascode legs take about 40 uA, and the bias tree's window comparator, which watches the charging current, about 19 uA. Use power-down when the clock is not needed for longer than a wake-up.
 
-In power-down the bias tree sinks ``iref`` to ``vss``, pulls its PMOS gates to ``vdd`` and ``vbn`` to ``vss``, so both comparators are off. Both nodes are held in reset, and ``clk``, ``arm_a`` and ``arm_b`` are low. Turn the reference source off in power-down if you can, since the pin otherwise sinks its 20 uA. The power-down current is measured in a transient that powers down a running oscillator and turns the source off 90 ns later, averaged from 1.5 to 2 us (``pd_current`` bench). At ff, 1.32 V, 105 C the bias tree takes 0.38 uA of it (``bias_tree``, run ``ext2_short``) and the latch 0.49 uA (``phase_latch``, same run, 1 Gohm node shunts included), and the rest, about 2.5 uA, was not split further by block.
+In power-down the bias tree sinks ``iref`` to ``vss``, pulls its PMOS gates to ``vdd`` and ``vbn`` to ``vss``, so both comparators are off. Both nodes are held in reset, and ``clk``, ``arm_a`` and ``arm_b`` are low. Turn the reference source off in power-down if you can, since the pin otherwise sinks its 20 uA. The power-down current is measured in a transient that powers down a running oscillator and turns the source off 90 ns later, averaged from 1.5 to 2 us (``pd_current`` bench). At ff, 1.32 V, 105 C the bias tree takes 0.49 uA of it (``bias_tree``, run ``ext5_restart``) and the latch 0.49 uA (``phase_latch``, run ``ext2_short``, 1 Gohm node shunts included), and the rest, about 2.6 uA, was not split further by block.
 
-A rising ``pd`` acts like a falling ``en``. The high phase finishes, the latch rests in phase B, and only then is the bias removed, so no ``clk`` pulse is cut short. With ``pd`` rising at eight phases an eighth of a period apart, the shortest ``clk`` pulse is 10.17, 11.10 and 9.32 ns (tt, ss, ff) and ``clk`` is low 8.92, 9.80 and 8.16 ns after ``pd`` rises at the latest (``pd_disable``, run ``ext2_pd``). If ``clk`` rests high because the reference current was lost, a timer in the latch forces phase B about 30 ns after ``pd`` rises (29.1 ns at tt and 32.4 ns at ss in the same bench). At ff the unbiased comparator's output leaks high and ends the high phase by itself, so ``clk`` is already low when ``pd`` rises in that case. The latch's own bench forces the timeout at all three corners (27.6 ns at ff).
+A rising ``pd`` acts like a falling ``en``. The high phase finishes, the latch rests in phase B, and only then is the bias removed, so no ``clk`` pulse is cut short. With ``pd`` rising at eight phases an eighth of a period apart, the shortest ``clk`` pulse is 10.17, 11.10 and 9.33 ns (tt, ss, ff) and ``clk`` is low 8.92, 9.80 and 8.17 ns after ``pd`` rises at the latest (``pd_disable``, run ``ext5_run``). If ``clk`` rests high because the reference current was lost, a timer in the latch forces phase B about 30 ns after ``pd`` rises (29.1 ns at tt and 32.4 ns at ss in the same bench). At ff the unbiased comparator's output leaks high and ends the high phase by itself, so ``clk`` is already low when ``pd`` rises in that case. The latch's own bench forces the timeout at all three corners (27.6 ns at ff).
 
-When ``pd`` falls, the bias tree restarts from the reference current through a fast-start path, which the bias itself releases at 90% of the charging current by raising ``bias_ready``. The latch then releases node b, and the first rising edge follows one ramp later. The charging current is within 0.1% of its final value 0.48 to 0.77 us after ``pd`` falls (``bias_restart``, run ``ext3_restart``), and every period from 0.6 us on is within 1% of the final frequency.
+When ``pd`` falls, the bias tree restarts from the reference current through a fast-start path, and it raises ``bias_ready`` only once its charging current is within 1% of its final value, 481 to 495 ns after ``pd`` falls (``bias_restart``, run ``ext5_restart``, bias tree chapter, section Restart). The latch then releases node b, and the first rising edge follows one ramp later, 502 to 514 ns after ``pd`` falls. From the first edge on no period runs more than 0.11% fast, and the first periods run at most 0.61% slow (ss, -40 C) and 0.22% slow (tt) against a run without power-down (``wake``, run ``ext5_run``, in the figure below). A power-down of any length, down to 2 ns, is followed by the whole restart.
+
+At power-on ``bias_ready`` starts low, and the bias tree restarts as after a power-down. After a 20 ns supply ramp it raises ``bias_ready`` 488 to 500 ns after the ramp starts (``bias_restart``), and with ``en`` tied high the first edge comes 486 to 496 ns after the ramp ends (``power_on_en_high``, run ``ext5_run``). With a 2 us ramp and ``en`` tied high the clock starts during the ramp, its periods longer than the final one while the supply and the reference current rise, and from the tenth cycle after the ramp ends every period is within 0.40, 0.24 and 0.71% of the final one (``power_on_slow``, same run).
 
 .. figure:: plots/wake_up.png
 
-   Frequency error of each period after ``pd`` falls with ``en`` high, against the frequency of a run without power-down, at the three corners (``wake`` bench, run ``ext2_wake``, drawn by ``scripts/plot_datasheet.py wake``).
+   Frequency error of each period after ``pd`` falls with ``en`` high, against the frequency of a run without power-down, at the three corners (``wake`` bench, run ``ext5_run``, drawn by ``scripts/plot_datasheet.py wake``).
 
-``en`` may stay high through power-down, and the first edge then follows the wake-up. With ``en`` low through the wake-up, the first edge comes within 50 ns of ``en`` rising once ``bias_ready`` is high, about 0.3 us after ``pd`` falls. Drive the calibration controller's ``en`` low while ``pd`` is high (for instance with ``en`` and not ``pd``), so that it discards the window that spans the power-down. It holds its code through power-down, as through a disable.
+``en`` may stay high through power-on and power-down, and the first edge then follows ``bias_ready``. Raise ``en`` 0.5 us or more after the supply has reached its final value or after ``pd`` falls, and both start-up rows hold: the first edge comes 10.5 to 11.7 ns after ``en`` after power-on and 10.5 to 14.5 ns after a wake-up, and every cycle from the tenth on is within 0.08% and 0.09% of the final period (rows ``restart_power_on_first_edge`` to ``restart_wake_settling``, run ``ext5_run``). Drive the calibration controller's ``en`` low while ``pd`` is high (for instance with ``en`` and not ``pd``), so that it discards the window that spans the power-down. It holds its code through power-down, as through a disable.
 
 Results
 -------
 
-The table gives each row of the specification at the three sign-off corners. Runs named ``ext2_...`` were made on this revision. Runs named ``ext_...``, ``cmp_...``, ``sch_...`` and ``crossings/...`` were made on the revision before power-down and the mirror-gate filter, whose comparator, timing capacitor and static bias devices are the same; they are kept where this revision was not run again (the comparator's delay and offset, the plots of trim and temperature, the spare codes, the error budget and the crossings), and ``make datasheet-runs`` repeats them. The process corners carry their passive corners (wcs at ss, bcs at ff). The runs are ``signoff sim signoff/boot_osc.toml BENCH --corner NAME -j 1 --out build/runs/main/RUN``, one bench at one corner, made on the netlists of this revision; the last column names RUN, with NAME for the corner. ``make layout`` made the comparator's extraction that they simulate, and ``make datasheet-runs`` repeats the runs behind the curves, the model and the calibration.
+The table gives each row of the specification at the three sign-off corners. Runs named ``ext5_...`` were made on this revision. Runs named ``ext2_...``, ``ext3_...`` and ``ext4_...`` were made on the revision before the bias tree's restart was mended, and runs named ``ext_...``, ``cmp_...``, ``sch_...`` and ``crossings/...`` on the revision before power-down and the mirror-gate filter; both have the same comparator, timing capacitor and static bias devices. They are kept where this revision was not run again (the comparator's delay, the latch's own bench, the plots of trim, temperature and calibration, the spare codes, the error budget and the crossings), and ``make datasheet-runs`` repeats them. The process corners carry their passive corners (wcs at ss, bcs at ff). The runs are ``signoff sim signoff/boot_osc.toml BENCH --corner NAME -j 1 --out build/runs/main/RUN``, one bench at one corner, made on the netlists of this revision; the last column names RUN, with NAME for the corner. ``make layout`` made the comparator's extraction that they simulate, and ``make datasheet-runs`` repeats the runs behind the curves, the model and the calibration.
 
 .. list-table::
    :header-rows: 1
@@ -166,32 +168,32 @@ The table gives each row of the specification at the three sign-off corners. Run
      - Run
    * - frequency at code 8
      - 47.5 to 52.5 MHz at tt, 40 to 62.5 MHz at every corner
-     - 48.86 MHz
-     - 44.60 MHz
-     - 53.39 MHz
+     - 48.85 MHz
+     - 44.58 MHz
+     - 53.33 MHz
      - extracted
-     - ``ext2_osc``
+     - ``ext5_run``
    * - error at the best code, 1.2 V, 27 C
      - at most 1%
      - 0.70% (code 7)
-     - 0.35% (code 2)
-     - 0.42% (code 12)
+     - 0.36% (code 2)
+     - 0.41% (code 12)
      - extracted
-     - ``ext2_trim``
+     - ``ext5_trim``
    * - largest trim step
      - at most 2%
      - 1.80%
      - 1.82%
      - 1.77%
      - extracted
-     - ``ext2_trim``
+     - ``ext5_trim``
    * - drift at the best code over supply and temperature
      - at most 3%
-     - 1.81%
-     - 2.07%
-     - 1.83%
+     - 1.87%
+     - 2.10%
+     - 1.94%
      - extracted
-     - ``ext2_trim``
+     - ``ext5_trim``
    * - comparator delay at 80 V/us, worst of -40, 27 and 105 C
      - at most 1.2 ns
      - 0.838 ns
@@ -203,53 +205,53 @@ The table gives each row of the specification at the three sign-off corners. Run
      - 47 to 53%
      - 50.42%
      - 50.62%
-     - 50.36%
+     - 50.35%
      - extracted
-     - ``ext2_osc``
+     - ``ext5_run``
    * - first full-swing edge after enable
      - at most 50 ns
      - 10.54 ns
      - 11.69 ns
-     - 9.59 ns
+     - 9.60 ns
      - extracted
-     - ``ext2_osc``
+     - ``ext5_run``
    * - worst cycle from the tenth on, against the final frequency
      - at most 1%
-     - 0.032%
-     - 0.041%
-     - 0.025%
+     - 0.033%
+     - 0.048%
+     - 0.027%
      - extracted
-     - ``ext2_osc``
+     - ``ext5_run``
    * - comparator offset sigma, 30 fixed-seed samples
      - at most 3 mV
-     - 1.78 mV
+     - 2.41 mV
      - not sampled
      - not sampled
      - schematic
-     - ``ext2_sch_offset``
+     - ``ext5_sch_offset``
    * - supply current, reference included
      - at most 1.1 mA at tt
-     - 0.981 mA
-     - 0.942 mA
-     - 1.015 mA
+     - 1.000 mA
+     - 0.960 mA
+     - 1.036 mA
      - extracted
-     - ``ext2_osc``
+     - ``ext5_run``
    * - model against transistors, frequency at code 8
      - at most 2%
-     - 0.108%
-     - 0.125%
-     - 0.089%
+     - 0.117%
+     - 0.136%
+     - 0.097%
      - model and extracted
-     - ``ext2_model``
+     - ``ext5_trim``
    * - period jitter, estimate from .noise (stretch)
      - at most 5 ps rms
-     - 8.38 ps
-     - 7.95 ps
-     - 9.18 ps
+     - 8.47 ps
+     - 8.05 ps
+     - 9.25 ps
      - extracted, estimate
-     - ``ext2_jitter``
+     - ``ext5_run``
 
-The offset row is the specification's, on the schematic (``--schematic``, run ``ext2_sch_offset``, 1.78 mV from -5.89 to 3.39 mV). ``signoff run`` simulates the same bench on the extraction, because the configuration gives the comparator's layout, and that run gives 2.98 mV from -6.32 to 4.02 mV (``ext2_typonly``), 0.7% under the 3 mV limit. The two lists of devices differ in order and length, so the 30 samples of each run are other draws. On the revision before power-down the same bench gave 2.14 mV on the schematic and 1.83 mV on the extraction, with a bias tree of fewer devices ahead of the comparator in the deck. Four sigmas from 30 samples each spread from 1.78 to 2.98 mV, wider than the 13% standard error of one such sigma would suggest, so the true sigma lies near 2.2 mV but was not pinned down; more samples were not run.
+The offset row is the specification's, on the schematic (``--schematic``, run ``ext5_sch_offset``, 2.41 mV from -6.04 to 3.98 mV). ``signoff run`` simulates the same bench on the extraction, because the configuration gives the comparator's layout, and that run gives 2.23 mV from -4.95 to 4.68 mV (``ext5_sampled``). The two lists of devices differ in order and length, so the 30 samples of each run are other draws, and every change of the bias tree, which comes ahead of the comparator in the deck, draws them anew: earlier revisions gave 1.78 and 2.14 mV on the schematic and 2.98 and 1.83 mV on the extraction. Six sigmas from 30 samples each spread from 1.78 to 2.98 mV, wider than the 13% standard error of one such sigma would suggest, so the true sigma lies near 2.2 mV but was not pinned down; more samples were not run.
 
 .. figure:: plots/trim.png
 
@@ -411,116 +413,165 @@ The project holds these rows of its own:
      - at least 8 ns
      - 10.16 ns
      - 11.09 ns
-     - 9.31 ns
+     - 9.32 ns
      - extracted
-     - ``ext3_rd``
+     - ``ext5_run``
    * - start of steady oscillation from both nodes at 1 V, either latch state
      - at most 100 ns
-     - 22.10 ns
-     - 23.55 ns
-     - 20.38 ns
+     - 22.12 ns
+     - 23.61 ns
+     - 20.41 ns
      - extracted
-     - ``ext3_rd``
+     - ``ext5_run``
    * - change of the charging current when the comparators are armed in turn at 50 MHz
      - at most 0.2%
-     - 0.00003%
+     - 0.00001%
      - 0.00001%
      - 0.00002%
      - extracted
-     - ``ext2_short``
+     - ``ext5_run``
    * - duty cycle at code 8 in every one of 8 fixed-seed mismatch samples
      - 47 to 53%
-     - 50.22 to 50.44% (sigma 0.075%)
+     - 50.19 to 50.53% (sigma 0.135%)
      - not sampled
      - not sampled
      - extracted
-     - ``ext2_typonly``
+     - ``ext5_sampled``
    * - first full-swing edge after enable at code 2, held from an earlier lock
      - at most 50 ns
      - 9.56 ns
      - 10.62 ns
-     - 8.71 ns
+     - 8.72 ns
      - extracted
-     - ``ext2_osc_held``
+     - ``ext5_run``
    * - worst cycle from the tenth on at code 2, held from an earlier lock
      - at most 1%
-     - 0.012%
-     - 0.016%
-     - 0.007%
+     - 0.020%
+     - 0.026%
+     - 0.011%
      - extracted
-     - ``ext2_osc_held``
+     - ``ext5_run``
    * - charging current of leg a, and of leg b, into 0.35 V
      - 95 to 105 uA
-     - 99.65 uA, 99.65 uA
      - 99.63 uA, 99.63 uA
-     - 99.57 uA, 99.57 uA
+     - 99.61 uA, 99.61 uA
+     - 99.43 uA, 99.43 uA
      - schematic (bias tree)
-     - ``ext2_short``
+     - ``ext5_restart``
    * - calibration error from 50 MHz after lock, controller on the model with the corner's parameters
      - at most 1%
-     - 0.797% (code 6)
-     - 0.123% (code 1)
-     - 0.524% (code 12)
+     - 0.775% (code 6)
+     - 0.107% (code 1)
+     - 0.391% (code 12)
      - model
-     - ``ext2_model``
+     - ``ext5_trim``
    * - ``vdd`` current in power-down, reference source off (``pd_current``, typical only, and ``pd_current_corners``)
      - at most 1 uA at tt, 10 uA at every corner
-     - 0.29 uA
+     - 0.30 uA
      - 0.22 uA
-     - 3.43 uA
+     - 3.54 uA
      - extracted
-     - ``ext2_pd``
+     - ``ext5_run``
    * - ``pd`` falling to the first full-swing ``clk`` edge, ``en`` high (``wake_first_edge``)
      - at most 1 us
-     - 258 ns
-     - 312 ns
-     - 253 ns
+     - 502 ns
+     - 508 ns
+     - 514 ns
      - extracted
-     - ``ext2_wake``
+     - ``ext5_run``
    * - worst period from 2 us after ``pd`` falls, against the final frequency (``wake_settled``)
      - at most 1%
-     - 0.028%
-     - 0.040%
-     - 0.025%
+     - 0.027%
+     - 0.035%
+     - 0.012%
      - extracted
-     - ``ext2_wake``
+     - ``ext5_run``
    * - shortest ``clk`` pulse while ``pd`` rises at eight phases an eighth of a period apart (``pd_min_pulse``)
      - at least 8 ns
      - 10.17 ns
      - 11.10 ns
-     - 9.32 ns
+     - 9.33 ns
      - extracted
-     - ``ext2_pd``
+     - ``ext5_run``
    * - ``pd`` rising to ``clk`` low, running and with the reference current lost (``pd_stop``)
      - at most 60 ns
      - 29.1 ns
      - 32.4 ns
-     - 8.16 ns
+     - 8.17 ns
      - extracted
-     - ``ext2_pd``
+     - ``ext5_run``
+   * - ``en`` rising 0.5 us after a 20 ns supply ramp from 0 V, to the first full-swing edge (``restart_power_on_first_edge``)
+     - at most 50 ns
+     - 10.54 ns
+     - 11.73 ns
+     - 9.59 ns
+     - extracted
+     - ``ext5_run``
+   * - the same, worst cycle from the tenth on against the mean of the last six (``restart_power_on_settling``)
+     - at most 1%
+     - 0.024%
+     - 0.013%
+     - 0.080%
+     - extracted
+     - ``ext5_run``
+   * - ``en`` tied high through a 20 ns ramp, worst cycle from the tenth after the ramp (``restart_en_high_settling``)
+     - at most 1%
+     - 0.024%
+     - 0.005%
+     - 0.083%
+     - extracted
+     - ``ext5_run``
+   * - ``en`` tied high through a 2 us ramp, worst cycle from the tenth after the ramp (``restart_slow_ramp_settling``)
+     - at most 1%
+     - 0.40%
+     - 0.24%
+     - 0.71%
+     - extracted
+     - ``ext5_run``
+   * - ``en`` rising 0.5 us after ``pd`` falls, to the first full-swing edge (``restart_wake_first_edge``)
+     - at most 50 ns
+     - 10.54 ns
+     - 11.73 ns
+     - 14.50 ns
+     - extracted
+     - ``ext5_run``
+   * - the same, worst cycle from the tenth on (``restart_wake_settling``)
+     - at most 1%
+     - 0.025%
+     - 0.008%
+     - 0.088%
+     - extracted
+     - ``ext5_run``
+   * - error of the charging current from ``bias_ready`` on, after ``pd`` falls, after 2 ns of ``pd`` and after power-up (``restart_ready_error``, ``restart_short_pd_ready_error``, ``restart_powerup_ready_error``)
+     - at most 1%
+     - 0.03, 0.17, 0.06%
+     - 0.46, 0.35, 0.48%
+     - 0.18, 0.09, 0.12%
+     - schematic (bias tree)
+     - ``ext5_restart_mc``
    * - worst error from 50 MHz after lock over the glitch cases, model at typical (``glitch_lock_error``)
      - at most 1%
-     - 0.797% (each glitch case locks at code 6, or at code 7 at -0.782%)
+     - 0.775% (each glitch case locks at code 6, or at code 7)
      -
      -
      - model
-     - ``ext4_calibration``
+     - ``ext5_sampled``
    * - largest tracking band over every case of the calibration bench (``tracking_band``)
      - at most 58 counts
      - 50 counts
      -
      -
      - model
-     - ``ext4_calibration``
+     - ``ext5_sampled``
    * - frequency spread at code 8 over the same samples (printed only)
      - no limit
-     - sigma/mean 1.84%, 47.65 to 50.37 MHz
+     - sigma/mean 1.89%, 47.49 to 50.36 MHz
      - not sampled
      - not sampled
      - extracted
-     - ``ext2_typonly``
+     - ``ext5_sampled``
 
-In the disable runs the eight drops fall at 0.069, 0.194 and so on to 0.944 of a period at typical, and span 0.873 to 0.874 of a period at all three corners. The duty cycle under mismatch is set by the two comparators' offsets, the two timing capacitors and the two charging legs, and it stays within 0.6% of 50%. The frequency spread of 1.84% is the spread that the production trim removes. The configuration samples 8 seeds to keep CI under 30 minutes. On the revision before power-down the same 8 seeds gave 50.27 to 50.52% and a spread of 1.43%, and a run of 16 (``ext_duty_mismatch_typ``) gave 50.27 to 50.59% with a sigma of 0.095%, and a spread of 1.34%. The bias tree now has more devices, which draw their mismatch ahead of the rest of the deck, so the same seeds give other samples of every device, and the two sets of 8 differ by about what 8 samples can tell apart.
+In the disable runs the eight drops fall at 0.068, 0.195 and so on to 0.945 of a period at typical, and span 0.873 to 0.874 of a period at all three corners. The duty cycle under mismatch is set by the two comparators' offsets, the two timing capacitors and the two charging legs, and it stays within 0.6% of 50%. The frequency spread of 1.89% is the spread that the production trim removes. The configuration samples 8 seeds to keep CI under 30 minutes. Earlier revisions gave 50.22 to 50.44% and 50.27 to 50.52% with the same 8 seeds, and a run of 16 (``ext_duty_mismatch_typ``) gave 50.27 to 50.59% with a sigma of 0.095%, and a spread of 1.34%. Every change of the bias tree's devices, which draw their mismatch ahead of the rest of the deck, gives the same seeds other samples of every device, and the sets of 8 differ by about what 8 samples can tell apart.
 
 Calibration controller
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -623,47 +674,47 @@ Model
      - ss, 1.08 V, -40 C
      - ff, 1.32 V, 105 C
    * - I
-     - 99.65 uA
      - 99.63 uA
-     - 99.57 uA
+     - 99.61 uA
+     - 99.43 uA
    * - V_th (offset, ripple)
      - 700.56 mV (-1.31, +1.87 mV)
      - 701.24 mV (-0.46, +1.70 mV)
      - 698.72 mV (-3.35, +2.07 mV)
    * - V_0
      - 8.16 mV
-     - 8.22 mV
-     - 9.30 mV
+     - 8.23 mV
+     - 9.29 mV
    * - C at codes 0, 8, 15
      - 1.134, 1.319, 1.479 pF
      - 1.229, 1.431, 1.608 pF
      - 1.040, 1.207, 1.351 pF
    * - t_ramp at code 8
-     - 9.162 ns
-     - 9.954 ns
-     - 8.354 ns
+     - 9.164 ns
+     - 9.956 ns
+     - 8.366 ns
    * - t_loop
      - 1.081 ns
      - 1.268 ns
      - 1.019 ns
    * - frequency at code 8, model and transistors
-     - 48.815, 48.867 MHz (0.108%)
-     - 44.556, 44.611 MHz (0.125%)
-     - 53.345, 53.392 MHz (0.089%)
+     - 48.804, 48.861 MHz (0.117%)
+     - 44.548, 44.609 MHz (0.136%)
+     - 53.275, 53.327 MHz (0.097%)
    * - wake-up: ``bias_ready`` after ``pd`` falls, from ``bias_restart``
-     - 237 ns
-     - 293 ns
-     - 232 ns
-   * - first edge after ``pd`` falls, model and transistors (``wake``, run ``ext2_wake``)
-     - 247, 258 ns
-     - 304, 312 ns
-     - 241, 253 ns
+     - 481 ns
+     - 486 ns
+     - 495 ns
+   * - first edge after ``pd`` falls, model and transistors (``wake``, run ``ext5_run``)
+     - 491, 502 ns
+     - 498, 508 ns
+     - 504, 514 ns
 
-The runs are ``ext2_model``. The model holds ``clk`` low while ``pd`` is high, and after ``pd`` falls it waits the wake-up time that the model command measures from the ``bias_restart`` block bench at the same corner, then starts like an enable. Its first edge comes 8 to 12 ns before the transistors'. The ``bias_restart`` bench drives the bias tree alone, with stand-ins for the comparator tails and the timing nodes held at 0.35 V, and the model leaves out the latch's delays from ``pd`` to ``bias_off`` and from ``bias_ready`` to the release; which of these makes up the difference was not measured.
+The runs are the ``model`` runs of ``ext5_trim``. The model holds ``clk`` low while ``pd`` is high, and after ``pd`` falls it waits the wake-up time that the model command measures from the ``bias_restart`` block bench at the same corner, then starts like an enable. Its first edge comes 10 to 11 ns before the transistors'. The ``bias_restart`` bench drives the bias tree alone, with stand-ins for the comparator tails and the timing nodes held at 0.35 V, and the model leaves out the latch's delays from ``pd`` to ``bias_off`` and from ``bias_ready`` to the release; which of these makes up the difference was not measured.
 
-The period jitter misses its 5 ps stretch goal at every corner: 8.38 ps at typical, 7.95 ps at ss and 9.18 ps at ff (``jitter``, run ``ext2_jitter``). The comparator gives 3.05, 2.09 and 4.60 ps of it and the noise of the charging current over a ramp 7.81, 7.67 and 7.94 ps. A low-pass on the mirror gate removes most of the reference side's noise, which the 5:1 mirror multiplies. It is 3 kohm of rppd (RFILT) from the reference diode's gate ``pref`` to the output gate ``pgate``, with 14.1 pF of PMOS gate capacitance (MFILT_CAP) from ``pgate`` to ``vdd``, a corner near 2.8 MHz with the output gates. The capacitor returns to ``vdd``, so that the mirror's gate-source voltage does not follow supply noise above the corner. What remains is mostly MP_A's own noise and the filter resistor's, and only more current or a larger gate overdrive in the mirror lowers the first.
+The period jitter misses its 5 ps stretch goal at every corner: 8.47 ps at typical, 8.05 ps at ss and 9.25 ps at ff (``jitter``, run ``ext5_run``). The comparator gives 3.05, 2.09 and 4.61 ps of it and the noise of the charging current over a ramp 7.91, 7.78 and 8.02 ps. A low-pass on the mirror gate removes most of the reference side's noise, which the 5:1 mirror multiplies. It is 1.5 kohm of rppd (RFILT) from the reference diode's gate ``pref`` to the output gate ``pgate``, with 14.1 pF of PMOS gate capacitance (MFILT_CAP) from ``pgate`` to ``vdd``, a corner near 5.6 MHz with the output gates. A filter of 3 kohm gave 0.09 ps less at typical, but the charging current then lagged a 2 us supply ramp (bias tree chapter). The capacitor returns to ``vdd``, so that the mirror's gate-source voltage does not follow supply noise above the corner. What remains is mostly MP_A's own noise and the filter resistor's, and only more current or a larger gate overdrive in the mirror lowers the first.
 
-The filter resistor's noise is in the estimate. The bench prints the resistor's own contribution from the .noise summary, 17.0 nA of 40.6 nA rms of charging-current noise at typical (17.5% of the power), 19.6% at ss and 15.3% at ff.
+The filter resistor's noise is in the estimate. The bench prints the resistor's own contribution from the .noise summary, 13.6 nA of 41.5 nA rms of charging-current noise at typical (10.7% of the power), 12.4% at ss and 9.0% at ff.
 
 Three attempts at 5 ps were made on copies of the netlists before this bias tree was built. Each is a hand run of the ``jitter`` bench at the three corners (runs ``filter_NAME``, ``a2b_NAME`` and ``a3_NAME``, with ``filter_hot`` and ``a3_hot`` at ss, 1.08 V, 105 C, in a working folder that was not kept), and none reached 5 ps.
 
@@ -682,11 +733,11 @@ Three attempts at 5 ps were made on copies of the netlists before this bias tree
    * - 3. the filter, with the mirror's W/L halved for more overdrive, the cascodes doubled and the ``vcas`` diode halved
      - 7.52, 7.00, 8.43 ps (ramp 6.87, 6.68, 7.07 ps)
      - cascode margin at ss, 1.08 V, -40 C of 2.4 mV, and at ss, 1.08 V, 105 C of -114 mV, where the peak current falls 0.5%
-   * - built: 3 kohm of rppd and 14.1 pF of PMOS gate capacitance
-     - 8.38, 7.95, 9.18 ps (run ``ext2_jitter``)
-     - 1,600 um2 of gate, about a sixth of the cap_cmim of attempt 1; the charging current settles within 0.1% 0.48 to 0.77 us after the bias restarts
+   * - built: 1.5 kohm of rppd and 14.1 pF of PMOS gate capacitance
+     - 8.47, 8.05, 9.25 ps (run ``ext5_run``)
+     - 1,600 um2 of gate, about a sixth of the cap_cmim of attempt 1; the charging current follows a 2 us supply ramp within 1% ten cycles after it ends
 
-Attempt 2 gave the lowest jitter, but it needs a new comparator layout and new timing capacitors, and it still misses 5 ps at ff, where the comparator alone takes 5.40 ps. Attempt 3 loses the cascode at the hot slow corner. The built filter keeps attempt 1's structure with a smaller resistor, so that the restart settles faster, and a MOS capacitor, which is six times smaller than cap_cmim. A trial of the built filter with 9.9 kohm gave 8.41 ps at typical against 8.57 ps for 3 kohm in the same hand run on the schematic comparator (``build/hand/j9k9_typ`` and ``j3k_typ``), and settled to 0.1% only after 1.47 us at ss (``build/hand/r9k9_slow``), so the smaller resistor costs little. With the comparator at 4.60 ps at ff and MP_A's share bound by the supply row and the headroom, 5 ps is out of reach in this architecture, and the stretch row stays printed with 7.95 to 9.18 ps.
+Attempt 2 gave the lowest jitter, but it needs a new comparator layout and new timing capacitors, and it still misses 5 ps at ff, where the comparator alone takes 5.40 ps. Attempt 3 loses the cascode at the hot slow corner. The built filter keeps attempt 1's structure with a smaller resistor, so that the restart settles faster, and a MOS capacitor, which is six times smaller than cap_cmim. A trial of the filter with 9.9 kohm gave 8.41 ps at typical against 8.57 ps for 3 kohm in the same hand run on the schematic comparator (``build/hand/j9k9_typ`` and ``j3k_typ``), and settled to 0.1% only after 1.47 us at ss (``build/hand/r9k9_slow``), and 1.5 kohm costs 0.09 ps against 3 kohm, so the smaller resistor costs little. With the comparator at 4.61 ps at ff and MP_A's share bound by the supply row and the headroom, 5 ps is out of reach in this architecture, and the stretch row stays printed with 8.05 to 9.25 ps.
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The ``jitter`` bench runs two .noise analyses. The comparator is held at its trip point, and its noise at the second preamplifier output from 1 MHz to 100 GHz is integrated and divided by the chain's gain. The charging current is held at 0.35 V, and its noise density from 1 kHz to 100 GHz is weighted by the window of one 9.0 ns ramp, ``(sin(pi f T) / (pi f))^2``, which gives the charge error at the crossing. Each error is divided by the nominal slope of 0.70 V in 9.0 ns, and the two independent crossings of a period add in power.
 
@@ -720,8 +771,8 @@ The drift at a fixed code is the signed sum of three terms. The table gives the 
      - ``phase_latch`` bench (phase latch chapter)
    * - whole oscillator at the best code
      - ±2.8%, against 3%
-     - 1.82% (tt), 2.07% (ss), 1.78% (ff), extracted
-     - ``ext_trim_NAME``
+     - 1.87% (tt), 2.10% (ss), 1.94% (ff), extracted
+     - ``ext5_trim``
 
 The charge and threshold terms are from the schematic runs named in the block chapters.
 
@@ -766,12 +817,12 @@ The model's parameters split the same error into its three terms. Each term belo
      - -0.68%
      -
 
-Across process the charge term dominates, because cap_cmim moves by about 10% between its corners, and the trim or the calibration removes it. Over temperature the delay term dominates, as the budget expects, at 0.77% of the 1.8% that the budget allows it. The largest deviation comes at 1.08 V and 105 C at every corner, where the frequency is 1.8 to 2.1% low, because the loop delay rises as the supply falls and the temperature rises. At 1.32 V and -40 C the frequency is 1.3 to 1.6% high.
+Across process the charge term dominates, because cap_cmim moves by about 10% between its corners, and the trim or the calibration removes it. Over temperature the delay term dominates, as the budget expects, at 0.77% of the 1.8% that the budget allows it. The largest deviation comes at 1.08 V and 105 C at every corner, where the frequency is 1.9 to 2.1% low (``ext5_trim``), because the loop delay rises as the supply falls and the temperature rises. At 1.32 V and -40 C the frequency is 1.3 to 1.6% high.
 
 Supply current
 --------------
 
-At 1.2 V and 27 C the oscillator draws 0.981 mA from ``vdd`` (``ext2_osc``, extracted), the 20 uA reference included. The two comparators take about 680 uA of it (339 uA each before the crossing, in the ``comparator`` bench on the extraction with the bias tree), the charging legs 200 uA and the reference and cascode legs 39 uA. The rest is the latch, the reset drivers and the PINV crowbar. The D/S pairs take 120 uA against the 100 uA of the plan, because their tails are whole multiples of the 20 uA diode.
+At 1.2 V and 27 C the oscillator draws 1.000 mA from ``vdd`` (``ext5_run``, extracted), the 20 uA reference included. The two comparators take about 680 uA of it (339 uA each before the crossing, in the ``comparator`` bench on the extraction with the bias tree), the charging legs 200 uA, the reference and cascode legs 39 uA and the bias tree's window comparator about 19 uA. The rest is the latch, the reset drivers and the PINV crowbar. The D/S pairs take 120 uA against the 100 uA of the plan, because their tails are whole multiples of the 20 uA diode.
 
 Area
 ----
@@ -847,11 +898,11 @@ These budget lines of the plan are missed. None of them is a row of the specific
      - 20 uA more supply current
    * - step of the charging current when the fast start lets go
      - at most 0.1%
-     - -0.44% (tt), -0.22% (ss), -0.50% (ff) (``bias_restart``, run ``ext3_restart``)
-     - settles with the filter in about 0.1 us; the current is within 0.1% 0.48 to 0.77 us after the restart, well before the 2 us of the wake-up row
+     - -0.80% (tt), -0.82% (ss), -1.15% (ff) (``bias_restart``, run ``ext5_restart``)
+     - ``bias_ready`` waits about 115 ns after it, and the current is within 0.48% of final from then on
    * - period jitter estimate (stretch)
      - at most 5 ps
-     - 8.38 ps (tt), 7.95 ps (ss), 9.18 ps (ff)
+     - 8.47 ps (tt), 8.05 ps (ss), 9.25 ps (ff)
      - out of reach in this architecture after three recorded attempts, see section Model
 
 Crossings
@@ -891,7 +942,7 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
 What was not run
 ----------------
 
-The offset was sampled at the typical corner only, as the specification's row asks, and the duty cycle under mismatch at the typical corner only. The power-down and wake-up benches ran at the three sign-off corners only, not at the crossings, and ``make crossings`` was not run on this revision. The bias tree's fast start, its 90% threshold and the power-down switches were not sampled for mismatch. The bias tree, the timing capacitors, the phase latch and the top level are not drawn, so their wiring is the estimated wire loads. The extraction of the comparator is of capacitance only, and wire resistance was not extracted. The calibration controller was run on the model only, never around the transistors, and its lock at the slow and fast corners was run at each corner's own supply and temperature alone. The warm-up runs at the typical corner only. The controller was not simulated through a loss of the reference current. Its routed netlist was not simulated, and the flow's LVS was not run (it fails as installed); the flow's own checks and the timing at two corners are its only sign-off. The model's parameters for another code than 8 assume the loop delay and V_0 of code 8.
+The offset was sampled at the typical corner only, as the specification's row asks, and the duty cycle under mismatch at the typical corner only. The power-down, wake-up and restart benches ran at the three sign-off corners only, not at the crossings, and ``make crossings`` was not run on this revision. The bias tree's restart was sampled for mismatch at the three corners (``make restart-mismatch``, run ``ext5_restart_mc``) on the bias tree alone, not in the whole oscillator, and the power-down switches were not sampled. Supply ramps other than 20 ns and 2 us were not run. The bias tree, the timing capacitors, the phase latch and the top level are not drawn, so their wiring is the estimated wire loads. The extraction of the comparator is of capacitance only, and wire resistance was not extracted. The calibration controller was run on the model only, never around the transistors, and its lock at the slow and fast corners was run at each corner's own supply and temperature alone. The warm-up runs at the typical corner only. The controller was not simulated through a loss of the reference current. Its routed netlist was not simulated, and the flow's LVS was not run (it fails as installed); the flow's own checks and the timing at two corners are its only sign-off. The model's parameters for another code than 8 assume the loop delay and V_0 of code 8.
 
 Block chapters
 --------------

@@ -198,8 +198,8 @@ The U cases below are from a review of the plan beyond the specification (power-
    * - U1
      - Without a fast start the bias restart from power-down took about 2.2 us at ss, 1.08 V, -40 C, because the restart is a chain of slews on ``iref``, ``vcas`` and the filtered mirror gate, and a fixed delay cannot know when the chain is done.
      - serious
-     - While the bias restarts, copies of ``iref`` drive extra diodes on ``vcas`` and on the reference gate, and a switch bypasses the filter resistor. A half-size replica of the charging mirror, compared with 0.45 of ``iref``, ends the fast start at 90% of the current and raises ``bias_ready``, which releases the latch. The charging current is within 0.1% 0.48 to 0.77 us after ``bias_off`` falls (``bias_restart``, run ``ext3_restart``), and the first edge comes 253 to 312 ns after ``pd`` falls.
-     - ``wake`` at every corner (rows ``wake_first_edge`` and ``wake_settled``, run ``ext2_wake``), and ``bias_restart`` (run ``ext2_bias_restart``)
+     - While the bias restarts, copies of ``iref`` drive helper branches on ``vcas`` and on the reference gate, and a switch bypasses the filter resistor. The window comparator and timers of V1 end the fast start and raise ``bias_ready``.
+     - ``wake`` at every corner (rows ``wake_first_edge`` and ``wake_settled``, run ``ext5_run``), and ``bias_restart`` (run ``ext5_restart``)
    * - U2
      - A tracking band bound at 2.5% of the target let the calibrated frequency rest outside 1% after a missing reference edge in the neighbour check.
      - serious
@@ -220,6 +220,11 @@ The U cases below are from a review of the plan beyond the specification (power-
      - none
      - None needed. The codes saturate at 0 and 15.
      - ``calibration`` (case ``warm_up``)
+   * - V1
+     - ``bias_ready`` rose during a power-up ramp with the current near 5%, and after ``pd`` fell at 102 to 115%.
+     - serious
+     - Window comparator, restart one-shot and three timers; ``bias_ready`` rises with the current within 1%.
+     - restart rows (``ext5_run``)
 
 The review's minor points are carried as follows.
 

@@ -16,11 +16,21 @@ Bias tree
 
 **Mirror headroom at 105 C.** The saturation budget of 0.12 V for each of mirror and cascode cannot be met at ss, 1.08 V, 105 C, because the model's Vdsat at 100 uA stays near 0.15 V even at W/L 800. The cascode leaves saturation only above about 0.75 V, after the 0.70 V crossing. This budget line stays unmet in the datasheet.
 
-**Release step of the fast start.** The fast start of the restart from power-down lets go at 90% of the charging current, and the current then steps by -0.22 to -0.50% (``bias_restart``, ``release_step_pct``, run ``ext3_restart``), against the 0.1% that the plan allowed. The main cause is ``iref`` overshooting by 20 to 30 mV while MLEG_C is still in triode, as ``vcasn`` lifts ``leg_top``. Pre-biasing ``vcasn`` high gave a 50 mV dip on the reference gate at release, full-length helper sinks were slower with a larger overshoot, and a slow bypass edge without its dummy was worse. The step settles with the filter in about 0.1 us, and the current is within 0.1% by 0.48 to 0.77 us after ``bias_off`` falls, so the wake-up rows keep a wide margin. The step stays listed as a budget that is not met.
+**Release step of the fast start.** When the fast start lets go, the charging current steps by -0.80, -0.82 and -1.15% (``bias_restart``, ``release_step_pct``, run ``ext5_restart``) against the 0.1% that the plan allowed. The step comes from the switches that open, and it settles with the filter and ``vcas``. ``bias_ready`` therefore waits about 115 ns after it, and the step stays listed as a budget that is not met.
 
-**Operating point with the ready latch reset.** At the slow corner one operating point of the bias tree bench stopped with the ready latch reset and the fast start on, at 124.8 uA a leg. A transient from that state sets the latch within 0.3 ns at every corner, and a power-up from 0 V with ``bias_off`` low raises ``bias_ready`` after 0.38 to 0.76 us (hand runs ``build/hand/st_NAME`` and ``build/hand/pu_NAME``), so the state is not a lock-up. The block benches set ``.nodeset v(xbias.ready_n)=0`` to start the solver in the latch's only stable state.
+**bias_ready before the bias had settled.** ``bias_ready`` came from a latch of two nor2_1 that a replica comparator set at 90% of the charging current. At power-on nothing held the comparator's node low while ``iref`` carried nothing, so the latch powered up set: ``bias_ready`` rose 9 to 19 ns into a 20 ns supply ramp with the current near 5 to 9% of final, the fast start never ran, and the tree settled unaided for about 0.9 us. After ``pd`` fell the replica compared against the rising ``iref`` and tripped on the overshoot of the fast start, at 102 to 115% of the final current. With ``en`` raised 0.5 us after power-up the periods from the tenth cycle were 2.2 to 3.8% long, 7.7 to 9.2% with ``en`` tied high, and up to 1.46% short with ``en`` raised 0.3 us after ``pd`` fell (runs ``base`` and ``base_po`` of the restart benches). The bias tree chapter gave a power-up of 0.38 to 0.76 us from hand runs that were not kept, which a run of the block from 0 V did not reproduce. Every whole-oscillator bench started from an operating point with the bias settled, so no row saw it.
 
-**Helper leg leakage.** The off-state leakage of the 2x fast-start leg into the reference gate raises the charging current by 0.04% at ss, 1.08 V, 105 C, and the mirror margin there is 27 uV below the schematic without power-down (12.741 against 12.767 mV). A switch inside the helper leg removed it but gave a -2.8% release step, so it was taken out.
+The repair went through these steps, each a hand run of the block bench on copies of the netlist in a working folder that was not kept:
+
+- A reset of the latch at power-up and a fixed hold after the trip showed why the trip came late: the helpers' gates reached ``iref`` through a 1u switch and lagged it by up to 38 mV, and the half-length helpers sank 3 to 7% off their ratio, so the fast start overshot and then sat 2 to 2.6% low. An 8u switch and trimmed widths removed both.
+- A ready state that held itself through its timer left the operating point unsolved in the block bench at typical and in the ``wake`` deck at ss, -40 C, even with every logic node given by ``.nodeset``. With ``fast`` forced low the same decks solved at once, so the solver was meeting the helpers switching with the comparator in the loop. The fast start is now gated by the ``restart`` one-shot, which is low in DC, and ``bias_ready`` is a level that follows the timers.
+- Switching the replicas off at ``bias_ready`` kicked ``iref`` by 16 mV and ``pref`` by 5 mV, so the window comparator stays on (19 uA).
+- Releasing the helper leg and diode on ``pref`` one after the other dipped the current by 2% in some mismatch draws. Each helper is now a branch of its own, joined through one switch.
+- With 16u joins of 0.13u the open joins leaked 0.4% of the current at ff, 105 C, and with the 8u switch to ``iref`` another 0.1%. The joins are now 0.25u long and MFS_IREF_CLAMP holds ``iref_fast`` off ``vss``, which leaves 0.09%.
+- After 2 ns of power-down at ss, -40 C the window said ok while ``iref`` was still recovering, and the current was 1.2% off at ``bias_ready``. The ``warm`` timer keeps the hold from starting earlier than about 200 ns after ``bias_off`` falls.
+- With 3 kohm in the filter the current lagged a 2 us supply ramp and was 1.0 to 1.2% short ten cycles after it. RFILT is now 1.5 kohm.
+
+``bias_ready`` now rises 481 to 495 ns after ``bias_off`` falls and 488 to 500 ns after a power-up starts, with the current within 0.48% of final from then on (run ``ext5_restart``), and the restart rows hold at the three corners (run ``ext5_run``).
 
 Timing capacitor
 ----------------

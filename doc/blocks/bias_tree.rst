@@ -13,24 +13,38 @@ The PMOS reference is the unit MP_REF with its cascode MPC_REF. Its diode is tak
 
 Each timing node swing couples into ``vcas`` through the cascode gate-drain capacitance, and ``vcas`` recovers only in tens of ns. MCAS_DECAP, a PMOS gate capacitor of about 9 pF (500 um2 of gate oxide) from ``vcas`` to ``vdd``, holds ``vcas`` through the ramp. Without it the ramp ran about 4% slower and its spread over supply and temperature was nearly four times larger in hand runs (see the failure notes).
 
-The output mirror's gate ``pgate`` is filtered. RFILT, 3 kohm of rppd (1u/11.5u), joins it to the reference diode's gate ``pref``, and MFILT_CAP, a PMOS gate capacitor of 14.1 pF at typical (320u/5u, 1,600 um2 of gate), ties it to ``vdd``. With the output gates the corner lies near 2.8 MHz, so the noise of the reference side, which the 5:1 mirror multiplies, is filtered for the period jitter. The capacitor returns to ``vdd`` because the mirror's gate-source voltage must not follow supply noise above the corner.
+The output mirror's gate ``pgate`` is filtered. RFILT, 1.5 kohm of rppd (2u/11.5u), joins it to the reference diode's gate ``pref``, and MFILT_CAP, a PMOS gate capacitor of 14.1 pF at typical (320u/5u, 1,600 um2 of gate), ties it to ``vdd``. With the output gates the corner lies near 5.6 MHz, so the noise of the reference side, which the 5:1 mirror multiplies, is filtered for the period jitter. The capacitor returns to ``vdd`` because the mirror's gate-source voltage must not follow supply noise above the corner. The resistor is 1.5 kohm and not 3 kohm because the charging current must follow a supply and a reference current that rise together over 2 us closely enough to be within 1% ten cycles after the ramp ends (``power_on_slow``), and the larger resistor left it 1.0 to 1.2% short there. It costs 0.09 ps of period jitter at typical (hand runs of ``power_on_slow`` and ``jitter`` with both resistors, in a working folder that was not kept).
 
 Power-down
 ----------
 
-``bias_off`` high turns the tree off, and no node floats. MPD_IREF sinks ``iref`` to ``vss`` (with ``vbn``, through RVBN), so the comparator tails are off and an external source that is left on sees a load near ``vss``. MPD_VCASN pulls ``vcasn`` to ``vss``, and MPU_VCAS and MPU_PREF pull ``vcas`` and ``pref`` to ``vdd``, with ``pgate`` following through RFILT. ``bias_ready`` is low. Every switch is a small device at or near minimum length, because a long, wide switch on the filter node would leak a visible share of the current at ff, 105 C.
+``bias_off`` high turns the tree off, and no node floats. MPD_IREF sinks ``iref`` to ``vss`` (with ``vbn``, through RVBN), so the comparator tails are off and an external source that is left on sees a load near ``vss``. MPD_VCASN pulls ``vcasn`` to ``vss``, and MPU_VCAS and MPU_PREF pull ``vcas`` and ``pref`` to ``vdd``, with ``pgate`` following through RFILT. Every switch is a small device at or near minimum length, because a long, wide switch on the filter node would leak a visible share of the current at ff, 105 C. ``bias_off`` also clears the three restart timers within 2 ns and sets ``restart`` (see below), so ``bias_ready`` falls and a power-down of any length, down to 2 ns, is followed by a whole restart.
 
 Restart
 -------
 
-The restart from power-down is a chain of slews on large capacitances (``iref`` and ``vbn``, then ``vcas`` with MCAS_DECAP, then ``vcasn``, the leg, and the filtered mirror gate), which took about 2 us unaided. A fast-start path runs from ``bias_off`` falling until the bias itself reports that it is nearly there:
+A restart is a power-up from 0 V or ``bias_off`` falling after a power-down. The tree comes up as a chain of slews on large capacitances (``iref`` and ``vbn``, then ``vcas`` with MCAS_DECAP, then ``vcasn``, the leg and the filtered mirror gate), which takes about 0.9 us unaided. ``bias_ready`` rises only once the charging current is within 1% of its final value, about 0.5 us after the restart begins, and it has a defined low state at power-up.
 
-- copies of ``iref`` are joined onto ``iref_fast`` through switches, so their charge never lands on ``iref`` when they let go;
-- a 4x sink with a 4x PMOS diode pulls ``vcas`` down, behind a series switch that keeps its leakage off ``vcas``;
-- a 2x leg with a 2x PMOS diode drives ``pref``, and MFS_BYPASS shorts RFILT, with a 12u dummy that takes back its channel charge;
-- a half-size replica of the output mirror on ``pgate`` is compared with 0.45 of ``iref``, so it trips at 90% of the charging current. The trip sets a latch of two nor2_1, which ends the fast start and raises ``bias_ready``, and the latch is reset by ``bias_off``.
+The node ``restart`` is set by ``bias_off`` through MRST_SET, and at power-up MRST_CAP couples it to ``vdd`` as the supply rises. MRST_LEAK lets it fall about 1 us later and is off in power-down. While ``restart`` is high, ``bias_off`` low and the hold timer below not yet done, ``fast`` runs the fast start:
 
-Nothing of the path draws current after the release. The tree is still fed forward from ``iref`` and has no self-biased loop. With ``bias_off`` low the latch has one stable state (set). An operating point can stop with it reset, so the benches give a ``.nodeset`` on ``ready_n``, and a transient from the reset state sets it within 0.3 ns at every corner (hand runs ``build/hand/st_NAME``). A power-up from 0 V with ``bias_off`` low raises ``bias_ready`` 0.38 us (tt), 0.76 us (ss) and 0.42 us (ff) after the supply starts (hand runs ``build/hand/pu_NAME``).
+- copies of ``iref`` are joined onto ``iref_fast`` through wide switches, so that they follow ``iref`` closely and let go of their charge away from ``iref`` when the switches open. MFS_IREF_CLAMP then holds ``iref_fast`` a little above ``vss``, which keeps the open switches' leakage off ``iref`` at ff, 105 C;
+- a 4x sink and a 4x PMOS diode form a branch of their own, ``cas_aux``, which sits at the level of ``vcas`` and is joined to it;
+- a 2x leg and two PMOS reference units form another, ``aux_ref``, joined to ``pref``;
+- MFS_BYPASS shorts RFILT, with a 12u dummy that takes back its channel charge.
+
+Each helper branch carries its own current at the density of the main devices, so it adds speed without setting the level, and opening its join barely moves ``vcas`` or ``pref``. The helpers are half-length copies, whose ratios were 3 to 7% off their W/L, so their widths are trimmed to ratios of 4.0 and 2.0 at the three corners. The joins are long enough (L=0.25u) that they leak little when open.
+
+A window comparator compares the mirror with ``iref`` at all times. Two half-size replicas of the reference unit and its cascode (MRDY_P with MRDY_PC, MRDH_P with MRDH_PC) face 0.45 and 0.66 of MIREF, and ``ok`` is high while the mirror carries about 83 to 120% of what ``iref`` sets. It is low while ``iref`` is absent or still rising behind the mirror, and MRDH_LEAK holds it low at power-up, when neither side carries current. The comparator draws about 19 uA in run and standby and nothing in power-down.
+
+Three timers of rppd into NMOS gate capacitance to ``vss`` follow. Each starts discharged at power-up, since its capacitor returns to ``vss``, and ``bias_off`` clears each within 2 ns:
+
+- ``warm`` charges from ``bias_off`` falling or from power-up, about 200 ns at typical;
+- ``hold`` charges while ``ok`` and ``warm`` are high, about 130 ns at typical, and its end stops the fast start;
+- ``settle`` charges from the end of the hold, about 115 ns at typical, for the filter and ``vcas`` to settle after the helpers let go. Its buffer drives ``bias_ready``.
+
+``warm`` keeps the hold from starting before a short power-down has been recovered: after 2 ns of ``pd`` at ss, -40 C, ``ok`` returned while ``iref`` was still recovering, and without ``warm`` the current was 1.2% off when ``bias_ready`` rose (hand run). If ``ok`` falls while the tree runs, for instance when the reference current is lost, ``hold`` and ``settle`` discharge through their resistors and ``bias_ready`` falls about 0.25 us later. When ``ok`` returns, ``bias_ready`` follows after the hold and settle times, without the fast start unless ``restart`` is still high.
+
+The tree is still fed forward from ``iref`` and has no self-biased loop. With ``bias_off`` low every node has one DC state, the ready one. The fast start needs ``restart`` high, which is low in DC, so the operating point never has the helpers on, and the benches need no ``.nodeset``.
 
 Ports
 -----
@@ -55,7 +69,7 @@ Ports
      - high for power-down, from the phase latch
    * - ``bias_ready``
      - output
-     - high once the bias has restarted, to the phase latch
+     - high once the charging current has settled within 1% after a restart, to the phase latch
    * - ``vdd``, ``vss``
      - supply
      - 1.08 to 1.32 V
@@ -118,8 +132,8 @@ Devices
      - about 9 pF from ``vcas`` to ``vdd``
    * - RFILT
      - rppd
-     - 1u/11.5u
-     - 3 kohm filter resistor from ``pref`` to ``pgate``
+     - 2u/11.5u
+     - 1.5 kohm filter resistor from ``pref`` to ``pgate``
    * - MFILT_CAP
      - PMOS
      - 320u/5u, ng=32
@@ -128,10 +142,18 @@ Devices
      - NMOS, PMOS
      - 2u/0.13u, 1u/0.13u, 1u/0.5u, 1u/0.13u
      - power-down switches
-   * - MFS_* and MRDY_*
+   * - MRST_*, MFS_*
      - NMOS, PMOS
      - see the schematic
-     - fast start, its replica comparator and the ready latch
+     - the ``restart`` one-shot and the fast start
+   * - MRDY_*, MRDH_*
+     - NMOS, PMOS
+     - see the schematic
+     - window comparator
+   * - RWARM, RHOLD, RSETTLE with MWARM_CAP, MHOLD_CAP, MSETTLE_CAP
+     - rppd, NMOS
+     - 0.5u/330u, 0.5u/400u, 0.5u/180u; 40u/5u, 20u/5u, 40u/5u
+     - restart timers
 
 Fingers are 5 um wide in the PMOS mirror and at most 10 um elsewhere, because single fingers of tens of um gave a Vsg that rose with width in the kit's models. Junction areas follow the kit's own formula for the finger count.
 
@@ -148,13 +170,13 @@ B. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p0
 
 Run B holds the crossings ss, 1.08 V, 105 C (slow corner at 105 C) and ff, 1.08 V, 105 C (fast corner at 1.08 V), and the supply and temperature ends at every process corner.
 
-Runs A and B were made on the revision before the filter and the power-down and fast-start devices were added, whose static devices are unchanged. Run C is the same bench on this revision, and run D the restart bench:
+Runs A and B were made on the revision before the filter, the power-down and the restart devices were added, whose static devices are unchanged. Run C is the same bench on this revision with the restart bench, and run D samples the restart bench over 30 fixed-seed mismatch draws at each corner:
 
-C. ``signoff sim signoff/boot_osc.toml bias_tree --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --out build/runs/main/ext2_short``
+C. ``signoff sim signoff/boot_osc.toml bias_restart bias_tree --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C -j 3 --out build/runs/main/ext5_restart``
 
-D. ``signoff sim signoff/boot_osc.toml bias_restart --corner typ_1p20V_27C,slow_1p08V_m40C,fast_1p32V_105C --out build/runs/main/ext3_restart``
+D. ``make restart-mismatch``, which writes ``build/runs/main/ext5_restart_mc``
 
-Run C gives a charging current of 99.647 uA (tt), 99.625 uA (ss) and 99.566 uA (ff) against 99.61, 99.61 and 99.56 uA in run A, 0.04% more at typical from the off-state leakage of the fast-start leg into ``pref``. The mirror margin at a 0.77 V node is 16.99 mV (tt), 13.22 mV (ss, -40 C) and 17.42 mV (ff), and the block draws 237.9 uA at typical. At ss, 1.08 V, 105 C the mirror margin is 12.741 mV against 12.767 mV without the new devices, and the cascode margin -15.201 mV against -15.210 mV (hand runs with that header, in a working folder that was not kept). The output capacitance at 0.35 V is 111.7 fF (tt) against 123.7 fF, and the ramp to 0.70 V at code 8 takes 9.647 ns against 9.669 ns for the tree without the new devices (hand run ``build/hand/bt_head_typ``).
+Run C gives a charging current of 99.625 uA (tt), 99.610 uA (ss) and 99.428 uA (ff) against 99.61, 99.61 and 99.56 uA in run A. At ff, 105 C the open joins of the fast start leak into ``iref`` and ``pref`` and take 0.09% of it (against a hand run with the joins left out). The mirror margin at a 0.77 V node is 16.99 mV (tt), 13.22 mV (ss, -40 C) and 17.85 mV (ff), and the block draws 256.7 uA at typical, of which the window comparator takes about 18.8 uA. The output capacitance at 0.35 V is 111.9 fF (tt), and the ramp to 0.70 V at code 8 takes 9.649 ns (tt).
 
 Results
 -------
@@ -250,34 +272,50 @@ Power-down and restart figures
      - tt, 1.2 V, 27 C
      - ss, 1.08 V, -40 C
      - ff, 1.32 V, 105 C
+   * - ``bias_off`` falling to the end of the fast start (``release_ns``)
+     - 368 ns
+     - 386 ns
+     - 374 ns
    * - ``bias_off`` falling to ``bias_ready`` rising (``ready_ns``)
-     - 236 ns
-     - 293 ns
-     - 232 ns
-   * - charging current within 1% (``settle_1pct_ns``)
-     - 340 ns
-     - 551 ns
      - 481 ns
+     - 486 ns
+     - 495 ns
+   * - largest error of the charging current from ``bias_ready`` on (``ready_error_pct``)
+     - 0.03%
+     - 0.46%
+     - 0.18%
+   * - the same after 2 ns of power-down, ``bias_ready`` after (``shortpd_ready_ns``)
+     - 0.17%, 451 ns
+     - 0.35%, 404 ns
+     - 0.09%, 481 ns
+   * - power-up from 0 V in 20 ns to ``bias_ready`` (``powerup_ready_ns``)
+     - 488 ns
+     - 489 ns
+     - 500 ns
+   * - largest error from ``bias_ready`` on after power-up (``powerup_ready_error_pct``)
+     - 0.06%
+     - 0.48%
+     - 0.12%
+   * - error left at the end of the fast start (``release_error_pct``)
+     - 0.71%
+     - 0.76%
+     - 1.73%
+   * - step of the current at the end of the fast start (``release_step_pct``)
+     - -0.80%
+     - -0.82%
+     - -1.15%
    * - charging current within 0.1% (``settle_0p1pct_ns``)
-     - 478 ns
-     - 774 ns
-     - 709 ns
-   * - error left at the release (``release_error_pct``)
-     - 2.6%
-     - 15.6%
-     - 7.1%
-   * - step of the current at the release (``release_step_pct``)
-     - -0.44%
-     - -0.22%
-     - -0.50%
+     - 371 ns
+     - 649 ns
+     - 647 ns
    * - block supply in power-down, source off (``pd_vdd_a``)
+     - 0.075 uA
      - 0.062 uA
-     - 0.053 uA
-     - 0.384 uA
+     - 0.49 uA
 
-Times run from ``bias_off`` falling, in run D, whose bench loads ``vbn`` with 22 separate tail devices. An earlier version of the bench gave them as one device with m=22, which did not match 22 separate devices, and gave 237 ns, 487 ns and -0.40% at typical (run ``ext2_short``); the model's wake-up time in run ``ext2_model`` still comes from that version. The power-down supply is from run C, a transient that enters power-down and turns the bench source off, and it includes the 1 Gohm shunts that the configuration puts on every node. The release step misses the plan's 0.1%, which the failure notes explain; it settles with the filter, and the current is within 0.1% well before the 2 us of the wake-up row.
+The figures come from run C (``bias_restart`` and, for the power-down supply, ``bias_tree``). The restart bench loads ``vbn`` with 22 separate tail devices and holds both outputs at 0.35 V, times run from ``bias_off`` falling or from the start of the supply ramp, and the 2 ns power-down starts from the running state. The power-down supply is a transient that enters power-down and turns the bench source off, and it includes the 1 Gohm shunts that the configuration puts on every node. The release step misses the plan's 0.1%, which is why ``settle`` waits about 115 ns after it. Over the 30 mismatch draws at each corner of run D the largest error from ``bias_ready`` on is 0.30, 0.67 and 0.46% (tt, ss, ff) after ``pd`` falls, 0.27, 0.68 and 0.39% after power-up and 0.32, 0.54 and 0.24% after 2 ns of power-down, and ``bias_ready`` comes 469 to 503 ns after ``pd`` falls and 473 to 508 ns after power-up starts.
 
 Not run
 -------
 
-No mismatch samples were run, so the spread of the replica comparator's 90% threshold is not known, and no periodic transient with alternating resets was run on the block alone. The noise analysis of the block is in the ``jitter`` bench. In the oscillator each reset still kicks ``vcas`` by a few mV (the coupled charge divided by about 11 pF), and the whole-oscillator benches are where that shows.
+The restart was sampled for mismatch at the three corners only, and it was not run at the crossings on this revision. No periodic transient with alternating resets was run on the block alone. The noise analysis of the block is in the ``jitter`` bench. In the oscillator each reset still kicks ``vcas`` by a few mV (the coupled charge divided by about 11 pF), and the whole-oscillator benches are where that shows.

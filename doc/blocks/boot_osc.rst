@@ -86,7 +86,7 @@ Each load is a cap_cpara instance to ``vss``, which follows the kit's parasitic 
 Benches
 -------
 
-The whole-oscillator decks include ``spice/boot_osc.spice`` and ``benches/stimulus.spice``. The stimulus file holds the bench side of every pin, which is the same in each deck.
+The whole-oscillator decks include ``spice/boot_osc.spice`` and ``benches/stimulus.spice``. The stimulus file holds the bench side of every pin, which is the same in each deck. The power-up decks include ``benches/power_up.spice`` in its place, which holds the same pins with every source rising from 0 V over the ramp.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The whole-oscillator decks include ``spice/boot_osc.spice`` and ``benches/stimul
    * - ``clk``
      - sg13g2_buf_8 whose output has 50 fF
 
-The bench cells (``en``, trim and clock tree buffers) run from their own source ``Vbench`` at the same voltage, so ``i(vvdd)`` holds only the IP and the reference current. Every deck that a row reads runs ``.tran`` with a 50 ps maximum step (100 ps in ``wake``), since its rows are judged in nanoseconds or in tenths of a percent, and writes its waveforms in a ``.control`` block with ``wr_singlescale`` and ``wr_vecnames``, for the post scripts that compute the figures. The decks ran at 10 ps before, and at 50 ps ``osc`` gives 48.859, 44.592 and 53.401 MHz against 48.857, 44.596 and 53.392 MHz (runs ``ext3_fast`` and ``ext2_osc``), ``disable`` the same shortest pulse within 0.01 ns (``ext3_rd`` and ``ext2_short``), and ``wake`` at 100 ps the same first edge within 0.01 ns with a settled error of 0.031% against 0.028% at 50 ps (``ext3_wake100_typ`` and ``ext2_wake``). The ``trim`` and ``model`` commands keep their own 10 ps transients.
+The bench cells (``en``, trim and clock tree buffers) run from their own source ``Vbench`` at the same voltage, so ``i(vvdd)`` holds only the IP and the reference current. Every deck that a row reads runs ``.tran`` with a 50 ps maximum step (100 ps in ``wake`` and the restart decks), since its rows are judged in nanoseconds or in tenths of a percent, and writes its waveforms in a ``.control`` block with ``wr_singlescale`` and ``wr_vecnames``, for the post scripts that compute the figures. The decks ran at 10 ps before, and at 50 ps ``osc`` gives 48.859, 44.592 and 53.401 MHz against 48.857, 44.596 and 53.392 MHz (runs ``ext3_fast`` and ``ext2_osc``), ``disable`` the same shortest pulse within 0.01 ns (``ext3_rd`` and ``ext2_short``), and ``wake`` at 100 ps the same first edge within 0.01 ns with a settled error of 0.031% against 0.028% at 50 ps (``ext3_wake100_typ`` and ``ext2_wake``). The ``trim`` and ``model`` commands keep their own 10 ps transients.
 
 .. list-table::
    :header-rows: 1
@@ -135,6 +135,18 @@ The bench cells (``en``, trim and clock tree buffers) run from their own source 
    * - ``pd_disable``
      - As ``disable``, with ``pd`` rising at eight phases and 80 ns after each; then a run that starts in phase A with the reference current cancelled and raises ``pd`` at 20 ns.
      - ``pd_drop1.txt`` to ``pd_drop8.txt``, ``pd_lost.txt``
+   * - ``power_on``
+     - Every node starts at 0 V (``uic``). ``vdd``, the bench supply, the reference current and ``vref`` rise together from 0 V in 20 ns, and ``en`` rises 0.5 us after the ramp ends; 1.5 us in all.
+     - ``restart.txt`` with ``v(clk)``, ``v(en)``, ``v(vdd)``
+   * - ``power_on_en_high``
+     - As ``power_on``, with ``en`` tied to the bench supply through the ramp.
+     - as ``power_on``
+   * - ``power_on_slow``
+     - As ``power_on_en_high``, with a 2 us ramp; 3.5 us in all.
+     - as ``power_on``
+   * - ``wake_enable``
+     - ``en`` low, ``pd`` high until 20 ns, and ``en`` rising 0.5 us after ``pd`` falls, the time that the datasheet gives; 1.5 us in all.
+     - as ``power_on``
 
 You run a deck with, for example::
 

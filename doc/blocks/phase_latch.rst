@@ -27,7 +27,7 @@ Ports
      - power-down, high to turn the bias off once phase B is reached
    * - ``bias_ready``
      - input
-     - from the bias tree, high once the bias has restarted after power-down
+     - from the bias tree, high once its charging current has settled after power-up or power-down
    * - ``rst_a``, ``rst_b``
      - output
      - reset switch gates, high holds the capacitor at ``vss``
