@@ -78,20 +78,20 @@ The calibration controller (``rtl/calibration.sv``), clocked by the oscillator's
 Operation
 ---------
 
-With ``en`` low both timing nodes are held at ground and the latch rests in phase B with ``clk`` low. The bias tree stays powered, so enable is a release and not a start-up. When ``en`` rises, node b charges, and the first rising ``clk`` edge comes about 10 ns later. A falling ``en`` acts only in phase B, so ``clk`` always finishes its high phase and never gives a runt pulse. If both comparators ever assert together, both nodes are reset and the oscillator restarts from there.
+With ``en`` low both timing nodes are held at ground and the latch rests in phase B with ``clk`` low. The bias tree stays powered, so enable is a release and not a start-up. When ``en`` rises, node b charges, and the first rising ``clk`` edge comes about 10 ns later. A falling ``en`` acts only in phase B, so ``clk`` finishes its high phase. An ``en`` edge that meets the end of phase B, as comparator b fires, can still give a partial ``clk`` pulse, because ``en`` reaches the latch's set input without synchronisation. The ``disable`` bench moves ``en`` at eight phases an eighth of a period apart and does not meet that instant. If both comparators ever assert together, both nodes are reset and the oscillator restarts from there.
 
 Calibration after power-on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Assert ``rst_n`` once at power-on and enable the oscillator, with ``en`` tied high or raised 0.5 us or more after the supply is up (section Modes). The controller counts ``clk`` cycles over windows of four ``ref_clk`` periods (122 us, 6,104 cycles at 50 MHz, one count is 0.016%). It starts from code 8 and decides one bit at a time, from bit 3 down, keeping a bit while the count with it set is above 6,104, because more code gives a lower frequency. Each decision takes two windows at the same code whose counts agree within 4 counts, and a third when they do not. It then measures the neighbouring code the same way, keeps whichever count is nearer 6,104, and raises ``locked``. The two counts of that check give the local trim step, which is accepted only between 74 and 115 counts (1.2 to 1.9% of the target) and measured again otherwise. The first reference edge after reset or enable only opens the next window, so the first lock comes 1,272 us after the release of ``rst_n`` (10 windows and the opening edge) at every corner (runs ``ext2_model`` and ``ext4_calibration``).
 
-After lock the controller keeps counting. When a window's count is off by more than the band, half the local step plus two counts and at most 58 counts, the code moves by one toward 6,104, and it saturates at 0 and 15. Every code change happens at a rising ``clk`` edge, when the node that the edge releases starts its ramp, so a move disturbs one half-period by at most one step.
+After lock the controller keeps counting. When a window's count is off by more than the band, half the local step plus two counts and at most 58 counts, the code moves by one toward 6,104, and it saturates at 0 and 15. Every code change happens at a rising ``clk`` edge, when the node that the edge releases starts its ramp. How much a move disturbs the period that holds it was not measured on transistors, since no bench of the project moves the code while the oscillator runs, and the model applies the change at once.
 
 The controller does not trust a window that the reference has spoiled. It compares every reference period of a window with the window's first, and discards the window if any differs by more than 4 counts, so a runt, a missing edge or an extra edge on ``ref_clk`` costs one or two windows and never moves the code. If no reference edge comes for 2.125 nominal periods, ``locked`` falls, the window is discarded and the code is held. When the reference returns, the first window is discarded, and ``locked`` rises again after a good one.
 
 The controller is reset at power-on only, and it holds its code across every disable because its flip-flops stop with ``clk``. A window that spans a disable is discarded. Each enable after lock therefore starts at the locked code, and the start-up rows hold there too (rows ``startup_first_edge_held`` and ``startup_settling_held`` below, at code 2).
 
-Without the controller you can drive ``trim3`` to ``trim0`` from pins or fuses with the code whose frequency is nearest 50 MHz at 1.2 V and 27 C. Changing the code while the oscillator runs disturbs one period.
+Without the controller you can drive ``trim3`` to ``trim0`` from pins or fuses with the code whose frequency is nearest 50 MHz at 1.2 V and 27 C. A code change while the oscillator runs disturbs the period that holds it, by an amount that was not measured.
 
 Loss of the reference current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -139,7 +139,7 @@ The currents include the 20 uA reference where it flows, since the bench draws i
 
 In power-down the bias tree sinks ``iref`` to ``vss``, pulls its PMOS gates to ``vdd`` and ``vbn`` to ``vss``, so both comparators are off. Both nodes are held in reset, and ``clk``, ``arm_a`` and ``arm_b`` are low. Turn the reference source off in power-down if you can, since the pin otherwise sinks its 20 uA. The power-down current is measured in a transient that powers down a running oscillator and turns the source off 90 ns later, averaged from 1.5 to 2 us (``pd_current`` bench). At ff, 1.32 V, 105 C the bias tree takes 0.49 uA of it (``bias_tree``, run ``ext5_restart``) and the latch 0.49 uA (``phase_latch``, run ``ext2_short``, 1 Gohm node shunts included), and the rest, about 2.6 uA, was not split further by block.
 
-A rising ``pd`` acts like a falling ``en``. The high phase finishes, the latch rests in phase B, and only then is the bias removed, so no ``clk`` pulse is cut short. With ``pd`` rising at eight phases an eighth of a period apart, the shortest ``clk`` pulse is 10.17, 11.10 and 9.33 ns (tt, ss, ff) and ``clk`` is low 8.92, 9.80 and 8.17 ns after ``pd`` rises at the latest (``pd_disable``, run ``ext5_run``). If ``clk`` rests high because the reference current was lost, a timer in the latch forces phase B about 30 ns after ``pd`` rises (29.1 ns at tt and 32.4 ns at ss in the same bench). At ff the unbiased comparator's output leaks high and ends the high phase by itself, so ``clk`` is already low when ``pd`` rises in that case. The latch's own bench forces the timeout at all three corners (27.6 ns at ff).
+A rising ``pd`` acts like a falling ``en``. The high phase finishes, the latch rests in phase B, and only then is the bias removed. As with ``en``, a ``pd`` edge that meets the end of phase B, as comparator b fires, can still give a partial ``clk`` pulse, and the ``pd_disable`` bench below does not meet that instant. With ``pd`` rising at eight phases an eighth of a period apart, the shortest ``clk`` pulse is 10.17, 11.10 and 9.33 ns (tt, ss, ff) and ``clk`` is low 8.92, 9.80 and 8.17 ns after ``pd`` rises at the latest (``pd_disable``, run ``ext5_run``). If ``clk`` rests high because the reference current was lost, a timer in the latch forces phase B about 30 ns after ``pd`` rises (29.1 ns at tt and 32.4 ns at ss in the same bench). At ff the unbiased comparator's output leaks high and ends the high phase by itself, so ``clk`` is already low when ``pd`` rises in that case. The latch's own bench forces the timeout at all three corners (27.6 ns at ff).
 
 When ``pd`` falls, the bias tree restarts from the reference current through a fast-start path, and it raises ``bias_ready`` only once its charging current is within 1% of its final value, 481 to 495 ns after ``pd`` falls (``bias_restart``, run ``ext5_restart``, bias tree chapter, section Restart). The latch then releases node b, and the first rising edge follows one ramp later, 502 to 514 ns after ``pd`` falls. From the first edge on no period runs more than 0.11% fast, and the first periods run at most 0.61% slow (ss, -40 C) and 0.22% slow (tt) against a run without power-down (``wake``, run ``ext5_run``, in the figure below). A power-down of any length, down to 2 ns, is followed by the whole restart.
 

@@ -3,7 +3,7 @@ Phase latch
 
 The phase latch turns the two comparator outputs into the reset, arm and clock signals of the oscillator. It is built from sg13g2_stdcell gates only, and every bench simulates them as the kit's transistor netlists. The core is a NAND latch on active-low inputs. When comparator b fires, ``set_n`` falls and the latch enters phase A (``q`` high). When comparator a fires, ``reset_n`` falls and the latch enters phase B. If both comparators assert at once, both latch outputs go high and both capacitors are held in reset, so the oscillator can never lock up with both capacitors released.
 
-The reset drivers are not fed from ``q`` and ``qb``. Two copies of the latch gates (``xpre_a``, ``xpre_b``) compute the same functions in parallel with the latch, so a capacitor is released one gate after the first latch output moves and the buf_8 drivers add no load to the latch nodes. The copy on the b side also takes ``en`` through ``set_gate``, which makes ``rst_b`` equal to ``q`` or not ``en`` (``en`` ORed with ``q``). A falling ``en`` therefore acts only in phase B. In phase A it waits until comparator a ends the high phase, so ``clk`` never gives a runt pulse. With ``en`` low both capacitors are held in reset, ``set_n`` is blocked, and the latch stays in phase B with ``clk`` low. When ``en`` rises, capacitor b charges and the first rising ``clk`` edge comes from comparator b after one ramp.
+The reset drivers are not fed from ``q`` and ``qb``. Two copies of the latch gates (``xpre_a``, ``xpre_b``) compute the same functions in parallel with the latch, so a capacitor is released one gate after the first latch output moves and the buf_8 drivers add no load to the latch nodes. The copy on the b side also takes ``en`` through ``set_gate``, which makes ``rst_b`` equal to ``q`` or not ``en`` (``en`` ORed with ``q``). A falling ``en`` therefore acts only in phase B. In phase A it waits until comparator a ends the high phase, so ``clk`` finishes its high phase. ``en`` and ``pd`` reach ``set_n`` through ``run`` without synchronisation, so an edge that meets the end of phase B, as comparator b fires, can still give the latch a partial set and ``clk`` a partial pulse. With ``en`` low both capacitors are held in reset, ``set_n`` is blocked, and the latch stays in phase B with ``clk`` low. When ``en`` rises, capacitor b charges and the first rising ``clk`` edge comes from comparator b after one ramp.
 
 The arm outputs are buffered from ``q`` and ``qb``, so a comparator is disarmed only after the latch has flipped and the set or reset pulse is never cut short. ``rst_a_b`` and ``rst_b_b`` are inverted from ``rst_a`` and ``rst_b``, so each dummy turns on about one inverter delay after its switch has turned off.
 
