@@ -209,7 +209,7 @@ The U cases below are from a review of the plan beyond the specification (power-
      - CI would pass 30 minutes with the new benches, since ``make check`` ran the configurations one after another.
      - serious
      - The comparator's configuration runs beside the whole oscillator's on one core of its own, every new bench has its measured time beside it in the configuration, and the wake-up bench stops about ten cycles after its 2 us mark and takes the final frequency from a short settled run in the same session.
-     - CI's own time, given in the README. A first run took 1,831 s, 31 s over 30 minutes, and the longest planted fault was the calibration bench's rerun (336 s), because its block benches and its 42 cases ran one after the other. The bench now runs its three temperatures side by side and its testbench as four parts side by side (212 s alone on the machine before, 81 s after), and CI took 1,117 s on a clean clone of this revision.
+     - CI's own time, given in the README. A first run took 1,831 s, 31 s over 30 minutes, and the longest planted fault was the calibration bench's rerun (336 s), because its block benches and its 42 cases ran one after the other. The bench now runs its three temperatures side by side and its testbench as four parts side by side (212 s alone on the machine before, 81 s after), and CI took 1,117 s on a clean clone of commit 4ca01bc. With the restart decks it takes 4,029 s (README), over 30 minutes again.
    * - U4
      - The noise budget for the 5 ps jitter stretch could not close. The comparator alone gives 4.60 ps at ff, and after a mirror-gate filter MP_A alone gives more than the ramp's share.
      - serious

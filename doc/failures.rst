@@ -114,3 +114,5 @@ Benches
 **Calibration bench too long for CI.** With 42 cases the ``calibration`` bench ran its block benches at three temperatures and then its testbench one after the other, 212 s alone on the machine, and its planted fault reruns it after every other row. CI took 1,831 s, over its 30 minutes. The three temperatures now run side by side, and the testbench runs as four parts side by side, each with its own 27 C lock as the clean result for its glitch cases; the bench takes 81 s alone (run ``ext4_calibration``), and CI took 1,117 s.
 
 **Trim command past its time-out.** The first CI with the restart decks ran 14 or more simulations on the 8 cores, and the ``trim`` command, which had taken about 16 minutes a corner in ``signoff sim`` beside a few other runs (run ``ext5_trim``), had finished its code sweep and was in its supply and temperature points when its 30-minute time-out ended it at every corner. The three trim rows then had no value and ``boot_osc`` failed, after 2,806 s. Its time-out is now 60 minutes, twice the time it was seen to need under that load.
+
+**CI over its 30 minutes.** With the restart decks, ``.ci/run`` took 4,029 s on a clean clone of commit 50eaf6f, against 1,117 s before them. The twelve restart runs take 4 to 11 minutes each, they start after the runs of the earlier rows, and the ``trim`` command runs beside them at about half speed. Shorter restart decks or a start of the longest runs first were not tried, so the overrun stays open.

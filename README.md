@@ -85,7 +85,7 @@ Run the tests, then `signoff run` on both configurations in `signoff/` side by s
 
     make check
 
-The whole of `.ci/run` took 1,117 s (18.6 minutes) on 8 cores with an empty HOME on a clean clone of commit 4ca01bc, the circuits, layout, logic and benches of this revision: the whole oscillator's rows took 1,009 s and its four planted faults 81 s after them, while the comparator's configuration ran beside them. Both sign-off runs, of `signoff/boot_osc.toml` and `signoff/comparator.toml`, ended in SIGNOFF PASS, each caught its planted faults, and `signoff/pending` holds only the drawn macro and its three leaves, which are not built yet. An earlier run of the same circuits took 1,831 s, over the 30 minutes that CI is meant to keep, because the calibration bench ran its block benches and its 42 cases one after the other, once for its rows and again for its planted fault; they now run side by side. That earlier run was on another machine of the same size, so not all of the difference is the calibration bench's. `.ci/run` installs the packages and runs the same steps as `make check`.
+The whole of `.ci/run` took 4,029 s (67 minutes) on 8 cores with an empty HOME on a clean clone of commit 50eaf6f, the circuits, layout, logic and benches of this revision: the whole oscillator's rows took 3,591 s and its four planted faults 333 s after them, while the comparator's configuration ran beside them. Both sign-off runs, of `signoff/boot_osc.toml` and `signoff/comparator.toml`, ended in SIGNOFF PASS, each caught its planted faults, and `signoff/pending` holds only the drawn macro and its three leaves, which are not built yet. This is more than twice the 30 minutes that CI is meant to keep. The restart decks (`power_on`, `power_on_en_high`, `power_on_slow` and `wake_enable` at three corners) add twelve runs of 4 to 11 minutes each, they start late in the run, and beside them the `trim` command takes about 30 minutes a corner. A run on the commit before, with the trim command's time-out still at 30 minutes, ended the trim command at every corner and failed after 2,806 s, although every other row passed. Shortening CI is open work. `.ci/run` installs the packages and runs the same steps as `make check`.
 
 `make layout` draws the comparator in Magic into `build/gds/comparator.gds`, extracts it with `signoff extract` and merges its identical parallel fingers into `build/extracted/comparator_merged.spice`, which every whole-oscillator bench simulates. `make layout-rules` measures LU.b and the wide-metal spaces on that GDS and checks that every port is labelled, as the comparator's configuration does in sign-off. `make crossings` runs each block's shortest benches at the crossings of transistor and passive corners, outside CI, and writes `doc/crossings.rst`.
 
