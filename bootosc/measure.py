@@ -143,6 +143,20 @@ def pulse_widths(rising_edges, falling_edges):
     return np.array(widths)
 
 
+def pulses_and_runts(time, clk, vdd, after=-math.inf):
+    """Every high and low time between mid-swing crossings from after on, and how many rising
+    crossings there are beyond the full-swing rising edges, which counts the runts."""
+    rises = edges_from(crossing_times(time, clk, vdd / 2, rising=True), after)
+    falls = edges_from(crossing_times(time, clk, vdd / 2, rising=False), after)
+    full = edges_from(full_swing_edges(time, clk, vdd, rising=True), after)
+    return pulse_widths(rises, falls), len(rises) - len(full)
+
+
+def edges_from(edges, after):
+    """The edges at or after a time."""
+    return edges[edges >= after]
+
+
 def oscillation_start(rising_edges, tolerance=0.05, cycles=5):
     """Time of the first rising edge from which every period lies within tolerance of the final one."""
     spans = periods(rising_edges)

@@ -26,12 +26,6 @@ def stop_time(time, clk, pd, vdd):
     return float(falls[-1] - down)
 
 
-def widths(time, clk, vdd):
-    rises = measure.crossing_times(time, clk, vdd / 2, rising=True)
-    falls = measure.crossing_times(time, clk, vdd / 2, rising=False)
-    return measure.pulse_widths(rises, falls), len(rises) - len(measure.full_swing_edges(time, clk, vdd, rising=True))
-
-
 def figures(folder, vdd):
     phases, stops, shortest, runts = [], [], [], 0
     for index in range(1, DROPS + 1):
@@ -42,7 +36,7 @@ def figures(folder, vdd):
         running = np.minimum(wave["v(en)"], vdd - pd)
         phases += list(disable_post.drop_phases(time, clk, running, vdd))
         stops.append(stop_time(time, clk, pd, vdd))
-        found, runt = widths(time, clk, vdd)
+        found, runt = measure.pulses_and_runts(time, clk, vdd)
         shortest += list(found)
         runts += runt
     print("pd phases, share of a period:", " ".join(f"{phase:.3f}" for phase in phases))

@@ -23,8 +23,7 @@ def figures(folder, vdd):
     # Count from en rising, or from the end of the supply ramp where en is tied high through it
     start = max(ramp_end(time, wave["v(vdd)"], vdd), measure.first_crossing(time, wave["v(en)"], vdd / 2, rising=True))
     rises = measure.full_swing_edges(time, clk, vdd, rising=True)
-    falls = measure.full_swing_edges(time, clk, vdd, rising=False)
-    rises, falls = rises[rises > start], falls[falls > start]
+    rises = rises[rises > start]
     if len(rises) < SETTLE_CYCLE + FINAL_PERIODS + 1:
         raise measure.MeasureError(f"{len(rises)} full-swing rising edges after the start, fewer than {SETTLE_CYCLE + FINAL_PERIODS + 1}")
 
@@ -34,12 +33,8 @@ def figures(folder, vdd):
     late = np.abs(spans[SETTLE_CYCLE - 1:] - final) / final * 100
     fastest = float(np.max((final - spans) / final * 100))
 
-    # Take every pulse between mid-swing crossings after the first edge, runts included
-    crossings = sorted([(when, True) for when in measure.crossing_times(time, clk, vdd / 2, rising=True)]
-                       + [(when, False) for when in measure.crossing_times(time, clk, vdd / 2, rising=False)])
-    crossings = [edge for edge in crossings if edge[0] >= rises[0]]
-    widths = measure.pulse_widths([when for when, up in crossings if up], [when for when, up in crossings if not up])
-    runts = sum(1 for when, up in crossings if up) - len(rises)
+    # Take every pulse from the first edge on, runts included
+    widths, runts = measure.pulses_and_runts(time, clk, vdd, after=rises[0])
     return {
         "first_edge_ns": (rises[0] - start) * 1e9,
         "settling_pct": float(np.max(late)),

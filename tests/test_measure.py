@@ -149,3 +149,15 @@ def test_garbled_waveform_fails():
 def test_missing_column_fails():
     with pytest.raises(measure.MeasureError, match="no column"):
         measure.read_wrdata(CASES / "osc_no_current.txt", ["v(clk)", "i(vvdd)"])
+
+
+def test_pulses_and_runts_from_a_time():
+    # Three 10 ns pulses, a 0.07 ns runt that reaches mid-swing only, and a pulse of 4 ns
+    edges = [10e-9, 20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 65e-9, 65.07e-9, 70e-9, 74e-9]
+    time, value = clock(edges)
+    widths, runts = measure.pulses_and_runts(time, value, 1.2)
+    assert runts == 1
+    assert np.min(widths) < 0.1e-9
+    widths, runts = measure.pulses_and_runts(time, value, 1.2, after=66e-9)
+    assert runts == 0
+    assert widths == pytest.approx([4e-9], abs=0.01e-9)

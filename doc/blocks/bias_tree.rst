@@ -34,9 +34,9 @@ The node ``restart`` is set by ``bias_off`` through MRST_SET, and at power-up MR
 
 Each helper branch carries its own current at the density of the main devices, so it adds speed without setting the level, and opening its join barely moves ``vcas`` or ``pref``. The helpers are half-length copies, whose ratios were 3 to 7% off their W/L, so their widths are trimmed to ratios of 4.0 and 2.0 at the three corners. The joins are long enough (L=0.25u) that they leak little when open.
 
-A window comparator compares the mirror with ``iref`` at all times. Two half-size replicas of the reference unit and its cascode (MRDY_P with MRDY_PC, MRDH_P with MRDH_PC) face 0.45 and 0.66 of MIREF, and ``ok`` is high while the mirror carries about 83 to 120% of what ``iref`` sets. It is low while ``iref`` is absent or still rising behind the mirror, and MRDH_LEAK holds it low at power-up, when neither side carries current. The comparator draws about 19 uA in run and standby and nothing in power-down.
+A window comparator compares the mirror with ``iref`` at all times. Two half-size replicas of the reference unit and its cascode (MRDY_P with MRDY_PC, MRDH_P with MRDH_PC) face 0.45 and 0.66 of MIREF, and ``ok`` is high while the mirror carries about 83 to 120% of what ``iref`` sets. It is low while ``iref`` is absent or still rising behind the mirror, and MRDH_LEAK holds it low at power-up, when neither side carries current. The comparator draws about 19 uA in run and standby (run C below) and nothing in power-down.
 
-Three timers of rppd into NMOS gate capacitance to ``vss`` follow. Each starts discharged at power-up, since its capacitor returns to ``vss``, and ``bias_off`` clears each within 2 ns:
+Three timers of rppd into NMOS gate capacitance to ``vss`` follow, with the times below from a hand run of the block at typical on the netlist before the joins were lengthened (not kept); run C gives the hold and the settle together as ``release_ns`` and ``ready_ns``. Each starts discharged at power-up, since its capacitor returns to ``vss``, and ``bias_off`` clears each within 2 ns:
 
 - ``warm`` charges from ``bias_off`` falling or from power-up, about 200 ns at typical;
 - ``hold`` charges while ``ok`` and ``warm`` are high, about 130 ns at typical, and its end stops the fast start;
@@ -176,7 +176,7 @@ C. ``signoff sim signoff/boot_osc.toml bias_restart bias_tree --corner typ_1p20V
 
 D. ``make restart-mismatch``, which writes ``build/runs/main/ext5_restart_mc``
 
-Run C gives a charging current of 99.625 uA (tt), 99.610 uA (ss) and 99.428 uA (ff) against 99.61, 99.61 and 99.56 uA in run A. At ff, 105 C the open joins of the fast start leak into ``iref`` and ``pref`` and take 0.09% of it (against a hand run with the joins left out). The mirror margin at a 0.77 V node is 16.99 mV (tt), 13.22 mV (ss, -40 C) and 17.85 mV (ff), and the block draws 256.7 uA at typical, of which the window comparator takes about 18.8 uA. The output capacitance at 0.35 V is 111.9 fF (tt), and the ramp to 0.70 V at code 8 takes 9.649 ns (tt).
+Run C gives a charging current of 99.625 uA (tt), 99.610 uA (ss) and 99.428 uA (ff) against 99.61, 99.61 and 99.56 uA in run A. At ff, 105 C the open joins of the fast start leak into ``iref`` and ``pref`` and take 0.09% of it (against a hand run with the joins left out). The mirror margin at a 0.77 V node is 16.99 mV (tt), 13.22 mV (ss, -40 C) and 17.85 mV (ff), and the block draws 256.7 uA at typical, 18.8 uA more than the revision before with its ready latch (237.9 uA, run ``ext2_short``), which is the window comparator's share. The output capacitance at 0.35 V is 111.9 fF (tt), and the ramp to 0.70 V at code 8 takes 9.649 ns (tt).
 
 Results
 -------
